@@ -1,0 +1,127 @@
+comparator threshold against trim code
+* Bisection of INP - INN at each code, one CMP strobe a step. The common
+* mode follows the corner: 0.35 V slow, 0.9 V tt, 1.4 V fast.
+
+.param vcm = {vdd < 1.7 ? 0.35 : (vdd < 1.9 ? 0.9 : 1.4)}
+.param vd = 0
+.param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 1
+
+* supply, comparator current through VCC
+VDD vdd 0 {vdd}
+VCC vdd vddc 0
+
+* CMP strobe through an inverter pair
+VCK ck 0 PULSE(0 {vdd} 5n 0.2n 0.2n 40n 400n)
+XI1P cmpb ck vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XI1N cmpb ck 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XI2P cmp cmpb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XI2N cmp cmpb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+
+* PB bias: nfet mirror sinking 2.5 uA
+IREF vdd nref 2.5u
+XMR0 nref nref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
+XMR1 pb nref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
+
+* inputs: source, 100 k, 0.6 pF MIM hold
+VINP sp 0 {vcm + vd/2}
+VINN sn 0 {vcm - vd/2}
+RINP sp inp 100k
+RINN sn inn 100k
+XCHP inp 0 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1 MF=1
+XCHN inn 0 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1 MF=1
+
+* trim code
+VT0 t0s 0 {b0*vdd}
+VT1 t1s 0 {b1*vdd}
+VT2 t2s 0 {b2*vdd}
+VT3 t3s 0 {b3*vdd}
+VT4 t4s 0 {b4*vdd}
+VT5 t5s 0 {b5*vdd}
+RT0 t0s t0 1k
+RT1 t1s t1 1k
+RT2 t2s t2 1k
+RT3 t3s t3 1k
+RT4 t4s t4 1k
+RT5 t5s t5 1k
+
+XDUT vddc 0 inp inn cmp cmpb pb t0 t1 t2 t3 t4 t5 dec comparator
+CL dec 0 5f
+
+.control
+set num_threads=1
+save v(dec) v(vdd)
+let thr = vector(7)
+let k = 0
+let c = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let bit4 = 0
+let bit5 = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let n = 0
+let t = 0
+let vdec = 0
+let vsup = 0
+foreach code 0 16 31 32 33 48 63
+  * code bits
+  let c = $code
+  let bit0 = c - 2*floor(c/2)
+  let bit1 = floor(c/2) - 2*floor(c/4)
+  let bit2 = floor(c/4) - 2*floor(c/8)
+  let bit3 = floor(c/8) - 2*floor(c/16)
+  let bit4 = floor(c/16) - 2*floor(c/32)
+  let bit5 = floor(c/32)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  alterparam b4 = $&bit4
+  alterparam b5 = $&bit5
+  * bisection, 14 strobes
+  let lo = -80m
+  let hi = 80m
+  let n = 0
+  while n < 14
+    let mid = (lo + hi)/2
+    alterparam vd = $&mid
+    reset
+    tran 0.05n 44n
+    let vdec = v(dec)[length(v(dec)) - 1]
+    let vsup = v(vdd)[0]
+    if vdec > 0.5*vsup
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy $curplot
+    let n = n + 1
+  end
+  let thr[k] = (lo + hi)/2
+  let codes[k] = c
+  let t = 1000*thr[k]
+  echo "thr_c{$code}_mv = $&t"
+  let k = k + 1
+end
+* thresholds at codes 0 16 31 32 33 48 63
+let offset = 1000*(thr[2] + thr[3])/2
+let step = 1000*(thr[6] - thr[0])/63
+let s_lo = 1000*(thr[1] - thr[0])/16
+let s_mid = 1000*(thr[4] - thr[2])/2
+let s_hi = 1000*(thr[6] - thr[5])/15
+let s_msb = 1000*(thr[3] - thr[2])
+let rneg = offset - 1000*thr[0]
+let rpos = 1000*thr[6] - offset
+echo "offset_mv = $&offset"
+echo "step_mv = $&step"
+echo "step_low_mv = $&s_lo"
+echo "step_mid_mv = $&s_mid"
+echo "step_high_mv = $&s_hi"
+echo "step_msb_mv = $&s_msb"
+echo "range_neg_mv = $&rneg"
+echo "range_pos_mv = $&rpos"
+.endc
+.end

@@ -1,0 +1,150 @@
+cesint offset before trim
+
+.include $ROOT/benches/parts.spice
+.include $ROOT/spice/cesint.spice
+
+* frame timing
+* frame k starts at k*400 ns; frame 0 only settles the node
+.param frame = 400n
+.param vsp = 0.522
+.func tf(k) {k*frame - 45n}
+.func tr(k) {k*frame + 51n}
+.csparam frame = frame
+.csparam vdd = vdd
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+xbias vddb ibias 0 bias_mirror
+vvsp vsps 0 {vsp}
+rvsp vsps vsp 1k
+
+* normal frames in place of the logic, trim at mid-scale
+vrst rsts 0 pulse({vdd} 0 50n 0.2n 0.2n 299.8n 400n)
+rrst rsts rstl 100
+rs1 rsts s1l 100
+vs2 s2s 0 pulse(0 {vdd} 150n 0.2n 0.2n 99.8n 400n)
+rs2 s2s s2l 100
+vinj injs 0 pulse(0 {vdd} 200n 0.2n 0.2n 149.8n 400n)
+rinj injs injl 100
+vcmp cmps 0 pulse(0 {vdd} 300n 0.2n 0.2n 49.8n 400n)
+rcmp cmps cmpl 100
+vhi his 0 {vdd}
+rsel his sell 100
+rben his benl 100
+rt5 his trim5 100
+vlo los 0 0
+rclr los clrl 100
+rcnd los condl 100
+rt0 los trim0 100
+rt1 los trim1 100
+rt2 los trim2 100
+rt3 los trim3 100
+rt4 los trim4 100
+
+* photodiode
+* 2.4 and 1.6 uA set the centre, then a reference frame, a frame at the
+* centre and a staircase of 25 nA (2 mV at the sampled difference) over
+* +/-24 mV
+xpd pd 0 photodiode
+vabs iabs 0 pwl(0 2 {tf(1)} 2 {tf(1)+1n} 2.4 {tf(2)} 2.4 {tf(2)+1n} 1.6 {tf(3)} 1.6 {tf(3)+1n} 0)
+vmask mask 0 pwl(0 0 {tf(3)} 0 {tf(3)+1n} 1 {tr(4)} 1 {tr(4)+1n} 0 {tf(5)} 0 {tf(5)+1n} 1)
+vcen cen 0 dc 2.0
+vlad lad 0 pwl(0 0
++ {tf(6)} 0 {tf(6)+1n} -0.3
++ {tf(7)} -0.3 {tf(7)+1n} -0.275
++ {tf(8)} -0.275 {tf(8)+1n} -0.25
++ {tf(9)} -0.25 {tf(9)+1n} -0.225
++ {tf(10)} -0.225 {tf(10)+1n} -0.2
++ {tf(11)} -0.2 {tf(11)+1n} -0.175
++ {tf(12)} -0.175 {tf(12)+1n} -0.15
++ {tf(13)} -0.15 {tf(13)+1n} -0.125
++ {tf(14)} -0.125 {tf(14)+1n} -0.1
++ {tf(15)} -0.1 {tf(15)+1n} -0.075
++ {tf(16)} -0.075 {tf(16)+1n} -0.05
++ {tf(17)} -0.05 {tf(17)+1n} -0.025
++ {tf(18)} -0.025 {tf(18)+1n} 0
++ {tf(19)} 0 {tf(19)+1n} 0.025
++ {tf(20)} 0.025 {tf(20)+1n} 0.05
++ {tf(21)} 0.05 {tf(21)+1n} 0.075
++ {tf(22)} 0.075 {tf(22)+1n} 0.1
++ {tf(23)} 0.1 {tf(23)+1n} 0.125
++ {tf(24)} 0.125 {tf(24)+1n} 0.15
++ {tf(25)} 0.15 {tf(25)+1n} 0.175
++ {tf(26)} 0.175 {tf(26)+1n} 0.2
++ {tf(27)} 0.2 {tf(27)+1n} 0.225
++ {tf(28)} 0.225 {tf(28)+1n} 0.25
++ {tf(29)} 0.25 {tf(29)+1n} 0.275
++ {tf(30)} 0.275 {tf(30)+1n} 0.3)
+biph pd 0 i = 1e-6*(v(iabs) + v(cen)*v(mask) + v(lad))
+
+xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
++ trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
+cdec dec 0 10f
+
+.control
+set num_threads=1
+save v(dec) v(xdut.xcore.a) v(xdut.xcore.b)
+let tcentre = 2*frame + 300e-9
+let tend = 31*frame
+
+* centre of the staircase
+stop when time = $&tcentre
+tran 0.5n $&tend
+let k = 1
+while k < 3
+  let ta = k*frame + 198e-9
+  let tp = k*frame + 295e-9
+  meas tran apre find v(xdut.xcore.a) at=$&ta
+  meas tran apost find v(xdut.xcore.a) at=$&tp
+  meas tran bpost find v(xdut.xcore.b) at=$&tp
+  if k = 1
+    let dh = apre - bpost
+  else
+    let dl = apre - bpost
+  end
+  let inj = apre - apost
+  let k = k + 1
+end
+let centre = 1.6 + 0.8*(inj - dl)/(dh - dl)
+echo "centre_ua = $&centre"
+alter vcen dc = $&centre
+resume
+
+* frame table for the post script
+echo "frame kind iph_ua delta_v inj_v above" > frames.txt
+let k = 1
+while k < 31
+  let ta = k*frame + 198e-9
+  let tp = k*frame + 295e-9
+  let tq = k*frame + 360e-9
+  meas tran apre find v(xdut.xcore.a) at=$&ta
+  meas tran apost find v(xdut.xcore.a) at=$&tp
+  meas tran bpost find v(xdut.xcore.b) at=$&tp
+  meas tran vdec find v(dec) at=$&tq
+  let delta = apre - bpost
+  let inj = apre - apost
+  if k = 1
+    echo "$&k decide_hi 2.4 $&delta $&inj $&vdec" >> frames.txt
+  end
+  if k = 2
+    echo "$&k decide_lo 1.6 $&delta $&inj $&vdec" >> frames.txt
+  end
+  if k = 3
+    echo "$&k warm $&centre $&delta $&inj $&vdec" >> frames.txt
+  end
+  if k = 4
+    echo "$&k ref $&centre $&delta $&inj $&vdec" >> frames.txt
+  end
+  if k = 5
+    echo "$&k warm $&centre $&delta $&inj $&vdec" >> frames.txt
+  end
+  if k > 5
+    let iph = centre + (k - 18)*0.025
+    echo "$&k stair $&iph $&delta $&inj $&vdec" >> frames.txt
+  end
+  let k = k + 1
+end
+.endc
+
+.end

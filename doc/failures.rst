@@ -1,0 +1,132 @@
+Design failures
+===============
+
+Each note gives a failure met while building cesint, its cause and its fix.
+
+Front end
+---------
+
+Follower sized on the wrong models
+   The first sizes came from the binned models in libs.tech/ngspice, which
+   have only one L bin for nfet_03v3_nvt. The sizes were redone on the
+   continuous models that the sign-off command loads.
+
+Photodiode junction found no model
+   A plain D element has no model in the continuous set. The bench uses the
+   kit's subcircuit sky130_fd_pr__diode_pw2nd_05v5 as an X element, with area
+   and perimeter in square microns and microns.
+
+Mirror starved at slow
+   The BEN series switch on IBIAS (nfet_01v8 1/0.5) dropped so much at slow
+   that SNK carried 2.8 uA and COND 1.1 uA. It is now nfet_01v8_lvt 3/0.5.
+
+Driver leakage in power-down
+   Driver pfets at L 0.15 leaked 0.78 uA at fast and 85 C. They are now at
+   L 0.25, and the drivers leak 0.2 nA.
+
+Reset level low at slow
+   A 1/0.5 reset switch reset the node to 0.83 V at slow. It is now 3/0.5,
+   which gives 0.89 V.
+
+Follower settling
+   Transmission gates of W 1 and a follower of W 8 settled with a time
+   constant of 9.9 ns. Gates of W 2 and a follower of W 16 give 7.6 ns.
+
+Reset feedthrough pedestal
+   The reset switch's charge feedthrough moves PD by a few millivolts when
+   RST falls. With S1 opening 3 ns later, A was held before COL had followed,
+   and B, 200 ns later, saw the whole step: 3.9 mV between A and B that a
+   calibration frame cannot see, because it samples A and B on one edge. The
+   whole bench read -2.6 mV of offset at typical. The delay stage of
+   driver_delay now loads a 55 fF MIM instead of 10 fF, so S1 opens 7.3 ns
+   after RST at typical (4.8 ns at fast, 14.9 ns at slow), and the offset
+   reads -1.2 mV at typical.
+
+Staircase read a disturbed first step
+   The first staircase frame followed the reference frame, whose window is
+   dark, and reset from a higher level, so its sampled difference sat 2 mV
+   off the staircase and the flip was taken against it (5.9 mV at slow,
+   sample 7). A frame at the centre current now separates the two, in the
+   whole and core_offset benches.
+
+Injection reached B
+   INJ moved at the start of slot 5, while S2 was still closed. A's step
+   reached B through the comparator's input pair, and COL had not settled
+   from it when S2 opened, so 1 to 2.5 mV stood between A and B that a
+   calibration frame, with INJ off, never sees. INJ now rises at the start of
+   slot 4, 50 ns before S2 opens, and the offset at typical fell from 1.2 to
+   0.2 mV.
+
+Comparator
+----------
+
+B's step reached A through the tail
+   With the input pair's well on the tail node, B's step when S2 closes at
+   slot 3 (150 mV at the trip) reached A through the gate-to-body
+   capacitance and the floating tail: 2.6 mV on A at slow, which calibration
+   cannot see, because it moves A and B together. The well is on VDD now, and
+   the offset at slow fell from 2.0 to 0.7 mV. The body effect cut the trim
+   step at fast from 0.89 to 0.65 mV (range +/-20.6 mV), so the trim MIMs grew
+   from 1 um to 1.1 um a side, for 0.83 mV and +/-26 mV.
+
+Latch hysteresis
+   The NOR latch loaded the comparator's outputs differently in each state.
+   An inverter now buffers each output.
+
+Trim step against corners
+   Regular-Vt gate-capacitor units turned off as XN rose at slow, and ideal
+   capacitors still left the step 1.4 times larger at fast than at slow,
+   because I/gm rises with temperature. MIM units, whose capacitance corner
+   runs against I/gm, hold the step within 0.89 to 1.01 mV.
+
+Trim bit line bounce
+   Weak trim drivers let the bit-5 line bounce, and the step from code 31 to
+   32 went negative at fast. Each side is now driven by its own inverter,
+   widened with the bit weight.
+
+Floating trim nodes
+   The node between two series MIMs had no DC path and the operating point
+   was singular. Each such node now has a path to VSS.
+
+Trim units stalled the whole bench
+   Units made of series MIMs and an nfet gate capacitor whose source and drain
+   floated made the whole bench stop with "Timestep too small" at comparator
+   strobes and trim changes: the gate capacitor's channel charge had nowhere
+   to go but the floating node. Units are now three series MIMs to a node
+   that an lvt nfet grounds, with an off nfet holding each inner node. Diode
+   bleeders worked but made the transient several times slower.
+
+Tail mirror in triode
+   With the input pair at L 2 the tail node sat near VDD. The pair is now at
+   L 0.5.
+
+Power-down leakage
+   pfet_01v8 at L 0.15 in the comparator's logic leaked 1.3 uA at fast. They
+   are hvt now, and the comparator leaks 1.1 nA.
+
+Logic and benches
+-----------------
+
+Two clock edges a cycle in d_cosim
+   An input bridge with a band between its thresholds gives x on every edge,
+   and Verilog counts 0 to x and x to 1 as two rising edges. The bridges have
+   one threshold at half the supply.
+
+Registers stuck at x in d_cosim
+   An input that starts low gives Icarus no edge, so EN low never reset the
+   registers. The wrapper holds EN unknown for the first 2 ns, and its fall
+   to 0 resets every register.
+
+Yosys saw undriven outputs
+   Yosys did not know the kit cells' pin directions until the Liberty file
+   was read with read_liberty -lib ahead of the RTL.
+
+Whole bench stalled at the first clock edge
+   With 2 uA on the photodiode from t = 0 and the logic still in its
+   power-on state, PD started forward biased and recovered slowly, and the
+   transient stopped with "Timestep too small" at the first events of
+   d_cosim. The photocurrent now comes on at 50 ns.
+
+Failed measure kept the trim code at 0
+   A node name built from a loop variable (trim$&bit) found nothing, and the
+   measure kept its old value. Each bit is measured by name.

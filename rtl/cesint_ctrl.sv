@@ -1,0 +1,108 @@
+// cesint frame control
+`timescale 1ns / 1ps
+
+module cesint_ctrl (
+  input  logic       clk,
+  input  logic       en,
+  input  logic       dec,
+  output logic       rst,
+  output logic       sel,
+  output logic       cond,
+  output logic       s1,
+  output logic       s2,
+  output logic       inj,
+  output logic       cmp,
+  output logic       clr,
+  output logic       ben,
+  output logic       ready,
+  output logic       above,
+  output logic [5:0] trim
+);
+
+  localparam logic [2:0] NORMAL = 3'd7;
+
+  // clock gate and bias
+  logic gclk;
+  assign gclk = clk & en;
+  assign ben  = en;
+  assign clr  = ~en;
+
+  // enable synchroniser
+  logic sync1, sync2;
+  always_ff @(posedge gclk or negedge en)
+    if (!en) begin
+      sync1 <= 1'b0;
+      sync2 <= 1'b0;
+    end else begin
+      sync1 <= 1'b1;
+      sync2 <= sync1;
+    end
+
+  // frame state; sel doubles as the run flag
+  logic [2:0] slot, frame;
+  logic       run, wrap;
+  assign run  = sel;
+  assign wrap = run && slot == 3'd7;
+
+  always_ff @(posedge gclk or negedge en)
+    if (!en) begin
+      slot  <= 3'd0;
+      frame <= 3'd0;
+    end else if (run) begin
+      slot <= slot + 3'd1;
+      if (wrap && frame != NORMAL)
+        frame <= frame + 3'd1;
+    end
+
+  // next-state decode
+  logic       run_n, cal_n;
+  logic [2:0] slot_n, frame_n;
+  always_comb begin
+    run_n   = run | sync2;
+    slot_n  = run ? slot + 3'd1 : 3'd0;
+    frame_n = (wrap && frame != NORMAL) ? frame + 3'd1 : frame;
+    cal_n   = run_n && frame_n != NORMAL;
+  end
+
+  // registered frame controls
+  always_ff @(posedge gclk or negedge en)
+    if (!en) begin
+      sel  <= 1'b0;
+      rst  <= 1'b0;
+      cond <= 1'b0;
+      s1   <= 1'b0;
+      s2   <= 1'b0;
+      inj  <= 1'b0;
+      cmp  <= 1'b0;
+    end else begin
+      sel  <= run_n;
+      rst  <= run_n && (slot_n == 3'd0 || slot_n == 3'd7);
+      cond <= cal_n;
+      s1   <= run_n && (slot_n == 3'd0 || slot_n == 3'd7 || (cal_n && slot_n <= 3'd4));
+      s2   <= run_n && (cal_n ? (slot_n <= 3'd4 || slot_n == 3'd7)
+                              : (slot_n == 3'd3 || slot_n == 3'd4));
+      inj  <= run_n && !cal_n && slot_n >= 3'd4 && slot_n <= 3'd6;
+      cmp  <= run_n && slot_n == 3'd6;
+    end
+
+  // trim search, bit b tried in frame 6-b
+  always_ff @(posedge gclk or negedge en)
+    if (!en)
+      trim <= 6'd0;
+    else if (wrap)
+      for (int b = 0; b < 6; b++) begin
+        if (frame == 3'(6 - b)) trim[b] <= dec;
+        if (frame == 3'(5 - b)) trim[b] <= 1'b1;
+      end
+
+  // decisions
+  always_ff @(posedge gclk or negedge en)
+    if (!en) begin
+      above <= 1'b0;
+      ready <= 1'b0;
+    end else if (wrap && frame == NORMAL) begin
+      above <= dec;
+      ready <= 1'b1;
+    end
+
+endmodule

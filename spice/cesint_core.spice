@@ -1,0 +1,16 @@
+* cesint core
+
+.subckt cesint_core VDD VSS PD IBIAS VSP RST CLR SEL COND BEN BENB S1 S1B S2 S2B INJ INJB
++ CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC
+
+* pixel and bias
+xpix VDD VSS PD RST CLR SEL COL SNK pixel
+xsnk VDD VSS IBIAS BEN BENB COND SNK PD PB sink
+
+* double sampler
+xsam VDD VSS COL A B S1 S1B S2 S2B INJ INJB VSP sampler
+
+* decision
+xcmp VDD VSS A B CMP CMPB PB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC comparator
+
+.ends

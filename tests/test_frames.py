@@ -1,0 +1,125 @@
+"""Frame evaluation of the whole bench"""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import frames  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+VDD = 1.8
+
+
+def evaluate(name):
+    return frames.evaluate(frames.read_frames(os.path.join(CASES, name)), VDD)
+
+
+def test_flip_offset_and_trip():
+    figures = evaluate("frames_flip_at_12.txt")
+    assert figures["offset_signed_mv"] == pytest.approx(-1.25, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(1.25, abs=1e-6)
+    assert figures["trip_ua"] == pytest.approx(2.021875, abs=1e-6)
+    assert figures["wrong_decisions"] == 0
+    assert figures["overload_errors"] == 0
+    assert figures["reversals"] == 0
+
+
+def test_reference_is_subtracted():
+    figures = evaluate("frames_negative_ref.txt")
+    assert figures["offset_signed_mv"] == pytest.approx(2.75, abs=1e-6)
+
+
+def test_flip_position_moves_offset():
+    figures = evaluate("frames_flip_at_3.txt")
+    assert figures["offset_signed_mv"] == pytest.approx(-5.75, abs=1e-6)
+    assert figures["trip_ua"] == pytest.approx(1.965625, abs=1e-6)
+
+
+def test_reversal_takes_first_high():
+    figures = evaluate("frames_reversal.txt")
+    assert figures["offset_signed_mv"] == pytest.approx(-4.25, abs=1e-6)
+    assert figures["reversals"] == 1
+
+
+@pytest.mark.parametrize("name", ["frames_never_high.txt", "frames_always_high.txt", "frames_midrail_stair.txt"])
+def test_no_flip_gives_no_offset(name):
+    figures = evaluate(name)
+    assert "offset_mv" not in figures
+    assert "trip_ua" not in figures
+    assert figures["wrong_decisions"] == 0
+
+
+def test_wrong_and_midrail_decisions_count():
+    figures = evaluate("frames_wrong.txt")
+    assert figures["wrong_decisions"] == 2
+    assert figures["overload_errors"] == 1
+
+
+def test_logic_level_thresholds():
+    assert frames.logic_level(1.3, VDD) == 1
+    assert frames.logic_level(0.5, VDD) == 0
+    assert frames.logic_level(0.9, VDD) is None
+
+
+@pytest.mark.parametrize("name", ["garbled_short_line.txt", "garbled_text.txt", "garbled_header.txt",
+                                  "garbled_nan.txt", "garbled_kind.txt", "garbled_empty.txt", "missing.txt"])
+def test_garbled_input_fails(name):
+    with pytest.raises(frames.FrameError):
+        frames.read_frames(os.path.join(CASES, name))
+
+
+def run(*args):
+    return subprocess.run([sys.executable, os.path.join(HERE, "..", "scripts", "frames.py"), *args],
+                          capture_output=True, text=True)
+
+
+def test_command_prints_figures():
+    result = run(os.path.join(CASES, "frames_flip_at_12.txt"), "--vdd", "1.8")
+    assert result.returncode == 0
+    assert "offset_mv = 1.25" in result.stdout
+    assert "wrong_decisions = 0" in result.stdout
+
+
+def test_command_without_flip_prints_no_offset():
+    result = run(os.path.join(CASES, "frames_never_high.txt"), "--vdd", "1.8")
+    assert result.returncode == 0
+    assert "offset_mv" not in result.stdout
+    assert "wrong_decisions = 0" in result.stdout
+
+
+@pytest.mark.parametrize("name", ["garbled_text.txt", "missing.txt"])
+def test_command_fails_on_garbled_input(name):
+    result = run(os.path.join(CASES, name), "--vdd", "1.8")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_command_rejects_unknown_figure():
+    result = run(os.path.join(CASES, "frames_flip_at_12.txt"), "--vdd", "1.8", "--figures", "offset")
+    assert result.returncode != 0
+
+
+def test_command_renames_a_figure():
+    result = run(os.path.join(CASES, "frames_flip_at_12.txt"), "--vdd", "1.8", "--figures", "untrimmed_mv=offset_signed_mv")
+    assert result.returncode == 0
+    assert result.stdout.strip() == "untrimmed_mv = -1.25"
+
+
+def test_dark_frame_is_reported_apart():
+    figures = evaluate("frames_dark.txt")
+    assert figures["dark_delta_mv"] == pytest.approx(-0.4, abs=1e-6)
+    assert figures["offset_signed_mv"] == pytest.approx(-1.25, abs=1e-6)
+    assert "dark_delta_mv" not in evaluate("frames_flip_at_12.txt")
+
+
+def test_frame_after_overload_counts_apart():
+    assert evaluate("frames_recover_low.txt")["recovery_errors"] == 0
+    high = evaluate("frames_recover_high.txt")
+    assert high["recovery_errors"] == 1
+    assert high["wrong_decisions"] == 0
+    assert high["overload_errors"] == 0
+    assert evaluate("frames_flip_at_12.txt")["recovery_errors"] == 0
