@@ -147,9 +147,9 @@ wrong formula or note.
        corner and the parasitics rather than a ratio. By hand it falls to
        about 0.6 mV at fast and with low passives at typical, giving a range
        under +/-22 mV, and extraction may cut it by a further 40%.
-     - Not fixed yet. The block bench measures 0.99, 0.97 and 0.89 mV a code
+     - Not fixed yet. The trim bench measures 0.98, 0.97 and 0.83 mV a code
        at typical, slow (high passives) and fast (low passives), with a range
-       of +/-28 to 31 mV. The crossing of typical transistors with low passives
+       of +/-26 to 31 mV (schematic, signoff run). The crossing of typical transistors with low passives
        and the extracted unit are not run yet. A ratio-based trim (current
        trim, or an integration node that is mostly MIM) is the candidate fix.
      - trim: trim_range_low, trim_range_high and trim_step at every corner;
