@@ -149,9 +149,10 @@ wrong formula or note.
        under +/-22 mV, and extraction may cut it by a further 40%.
      - Not fixed yet. The trim bench measures 0.98, 0.97 and 0.83 mV a code
        at typical, slow (high passives) and fast (low passives), with a range
-       of +/-26 to 31 mV (schematic, signoff run). The crossing of typical transistors with low passives
-       and the extracted unit are not run yet. A ratio-based trim (current
-       trim, or an integration node that is mostly MIM) is the candidate fix.
+       of +/-26 to 31 mV (schematic, signoff run). The crossing of typical
+       transistors with low passives and the extracted unit are not run yet.
+       A ratio-based trim (current trim, or an integration node that is
+       mostly MIM) is the candidate fix.
      - trim: trim_range_low, trim_range_high and trim_step at every corner;
        crossings and extraction pending
    * - 17
