@@ -6,9 +6,9 @@ cesint offset before trim
 * frame timing
 * frame k starts at k*400 ns; frame 0 only settles the node
 .param frame = 400n
-.param vsp = 0.522
+.param vsp = 1.0
+.param vheld = 1.0
 .func tf(k) {k*frame - 45n}
-.func tr(k) {k*frame + 51n}
 .csparam frame = frame
 .csparam vdd = vdd
 
@@ -19,13 +19,16 @@ xbias vddb ibias 0 bias_mirror
 vvsp vsps 0 {vsp}
 rvsp vsps vsp 1k
 
-* normal frames in place of the logic, trim at mid-scale
+* decision frames in place of the logic, trim at mid-scale
+* RST high in slots 7 and 0, S1 until 75 ns, S2 from 125 to 275 ns, INJ in
+* slots 2 to 6, CMP in slot 6
 vrst rsts 0 pulse({vdd} 0 50n 0.2n 0.2n 299.8n 400n)
 rrst rsts rstl 100
-rs1 rsts s1l 100
-vs2 s2s 0 pulse(0 {vdd} 150n 0.2n 0.2n 99.8n 400n)
+vs1 s1s 0 pulse({vdd} 0 75n 0.2n 0.2n 299.8n 400n)
+rs1 s1s s1l 100
+vs2 s2s 0 pulse(0 {vdd} 125n 0.2n 0.2n 149.8n 400n)
 rs2 s2s s2l 100
-vinj injs 0 pulse(0 {vdd} 200n 0.2n 0.2n 149.8n 400n)
+vinj injs 0 pulse(0 {vdd} 100n 0.2n 0.2n 249.8n 400n)
 rinj injs injl 100
 vcmp cmps 0 pulse(0 {vdd} 300n 0.2n 0.2n 49.8n 400n)
 rcmp cmps cmpl 100
@@ -43,12 +46,11 @@ rt3 los trim3 100
 rt4 los trim4 100
 
 * photodiode
-* 2.4 and 1.6 uA set the centre, then a reference frame, a frame at the
-* centre and a staircase of 25 nA (2 mV at the sampled difference) over
-* +/-24 mV
+* 2.4 and 1.6 uA set the centre, then three frames at the centre and a
+* staircase of 25 nA (2 mV at the sampled difference) over +/-24 mV
 xpd pd 0 photodiode
 vabs iabs 0 pwl(0 2 {tf(1)} 2 {tf(1)+1n} 2.4 {tf(2)} 2.4 {tf(2)+1n} 1.6 {tf(3)} 1.6 {tf(3)+1n} 0)
-vmask mask 0 pwl(0 0 {tf(3)} 0 {tf(3)+1n} 1 {tr(4)} 1 {tr(4)+1n} 0 {tf(5)} 0 {tf(5)+1n} 1)
+vmask mask 0 pwl(0 0 {tf(3)} 0 {tf(3)+1n} 1)
 vcen cen 0 dc 2.0
 vlad lad 0 pwl(0 0
 + {tf(6)} 0 {tf(6)+1n} -0.3
@@ -78,13 +80,20 @@ vlad lad 0 pwl(0 0
 + {tf(30)} 0.275 {tf(30)+1n} 0.3)
 biph pd 0 i = 1e-6*(v(iabs) + v(cen)*v(mask) + v(lad))
 
+* set-point charge on a held node
+xdq vdd 0 injl injq injbq driver
+xspq vdd 0 pdq vsp injbq setpoint
+vheld held 0 {vheld}
+vqsp held pdq 0
+
 xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
 cdec dec 0 10f
 
 .control
 set num_threads=1
-save v(dec) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(dec) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s1) v(xdut.s2) i(vqsp)
+let half = vdd/2
 let tcentre = 2*frame + 300e-9
 let tend = 31*frame
 
@@ -93,55 +102,63 @@ stop when time = $&tcentre
 tran 0.5n $&tend
 let k = 1
 while k < 3
-  let ta = k*frame + 198e-9
-  let tp = k*frame + 295e-9
-  meas tran apre find v(xdut.xcore.a) at=$&ta
+  let tp = k*frame + 290e-9
   meas tran apost find v(xdut.xcore.a) at=$&tp
   meas tran bpost find v(xdut.xcore.b) at=$&tp
   if k = 1
-    let dh = apre - bpost
+    let dh = apost - bpost
   else
-    let dl = apre - bpost
+    let dl = apost - bpost
   end
-  let inj = apre - apost
   let k = k + 1
 end
-let centre = 1.6 + 0.8*(inj - dl)/(dh - dl)
+let centre = 1.6 - 0.8*dl/(dh - dl)
 echo "centre_ua = $&centre"
 alter vcen dc = $&centre
 resume
 
+* window and set-point charge, frame 1
+let ts1 = -1
+let ts2 = -1
+meas tran ts1 when v(xdut.s1)=$&half fall=1 from=400n
+meas tran ts2 when v(xdut.s2)=$&half fall=1 from=600n
+let window = 0
+if ts2 > ts1
+  if ts1 > 400e-9
+    let window = (ts2 - ts1)*1e9
+  end
+end
+meas tran qin integ i(vqsp) from=480n to=650n
+let qsp = -qin*1e12
+
 * frame table for the post script
-echo "frame kind iph_ua delta_v inj_v above" > frames.txt
+echo "qsp_pc $&qsp" > frames.txt
+if window > 0
+  echo "window_ns $&window" >> frames.txt
+end
+echo "frame kind iph_ua delta_v above" >> frames.txt
 let k = 1
 while k < 31
-  let ta = k*frame + 198e-9
-  let tp = k*frame + 295e-9
+  let tp = k*frame + 290e-9
   let tq = k*frame + 360e-9
-  meas tran apre find v(xdut.xcore.a) at=$&ta
   meas tran apost find v(xdut.xcore.a) at=$&tp
   meas tran bpost find v(xdut.xcore.b) at=$&tp
   meas tran vdec find v(dec) at=$&tq
-  let delta = apre - bpost
-  let inj = apre - apost
+  let delta = apost - bpost
   if k = 1
-    echo "$&k decide_hi 2.4 $&delta $&inj $&vdec" >> frames.txt
+    echo "$&k decide_hi 2.4 $&delta $&vdec" >> frames.txt
   end
   if k = 2
-    echo "$&k decide_lo 1.6 $&delta $&inj $&vdec" >> frames.txt
+    echo "$&k decide_lo 1.6 $&delta $&vdec" >> frames.txt
   end
-  if k = 3
-    echo "$&k warm $&centre $&delta $&inj $&vdec" >> frames.txt
-  end
-  if k = 4
-    echo "$&k ref $&centre $&delta $&inj $&vdec" >> frames.txt
-  end
-  if k = 5
-    echo "$&k warm $&centre $&delta $&inj $&vdec" >> frames.txt
+  if k > 2
+    if k < 6
+      echo "$&k warm $&centre $&delta $&vdec" >> frames.txt
+    end
   end
   if k > 5
     let iph = centre + (k - 18)*0.025
-    echo "$&k stair $&iph $&delta $&inj $&vdec" >> frames.txt
+    echo "$&k stair $&iph $&delta $&vdec" >> frames.txt
   end
   let k = k + 1
 end

@@ -21,7 +21,7 @@ cesint decision noise estimate
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 xbias vddb ibias 0 bias_mirror
-vvsp vsps 0 0.522
+vvsp vsps 0 1.0
 rvsp vsps vsp 1k
 vpd pd 0 {vpd} ac 1
 vhi his 0 {vdd}

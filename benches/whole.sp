@@ -9,7 +9,8 @@ cesint whole circuit
 * clock cycles plus one edge later, at 1.11 us
 .param tstart = 1110n
 .param frame = 400n
-.param vsp = 0.522
+.param vsp = 1.0
+.param vheld = 1.0
 .func tf(k) {tstart + k*frame - 45n}
 .func tr(k) {tstart + k*frame + 51n}
 .csparam tstart = tstart
@@ -33,17 +34,14 @@ xbias vddb ibias 0 bias_mirror
 
 * photodiode
 * Current in uA: fixed frames, a dark frame, a 1.6 uA frame right after the
-* 50 uA one, a centre set after the decision frames, and a staircase of 25
-* steps over +/-6 mV. The reference frame keeps the centre current until RST
-* falls, so that it starts from the reset of a decision, and a frame at the
-* centre follows it, because the frame after a dark window resets from a
-* higher level. The light comes on at 50 ns, once the logic wrapper has left
-* its power-on state; lit from t = 0, PD starts forward biased and d_cosim
-* stalls the transient.
+* 50 uA one, two frames at the centre that the decision frames set, and a
+* staircase of 25 steps of 6.25 nA. The light comes on at 50 ns, once the
+* logic wrapper has left its power-on state; lit from t = 0, PD starts
+* forward biased and d_cosim stalls the transient.
 xpd pd 0 photodiode
 vabs iabs 0 pwl(0 0 50n 0 51n 2 1000n 2 1001n 0 {tf(8)} 0 {tf(8)+1n} 2.4 {tf(10)} 2.4 {tf(10)+1n} 1.6
 + {tf(12)} 1.6 {tf(12)+1n} 0 {tf(13)} 0 {tf(13)+1n} 50 {tf(14)} 50 {tf(14)+1n} 1.6 {tf(15)} 1.6 {tf(15)+1n} 0)
-vmask mask 0 pwl(0 0 {tf(15)} 0 {tf(15)+1n} 1 {tr(15)} 1 {tr(15)+1n} 0 {tf(16)} 0 {tf(16)+1n} 1)
+vmask mask 0 pwl(0 0 {tf(15)} 0 {tf(15)+1n} 1)
 vcen cen 0 dc 2.0
 vlad lad 0 pwl(0 0
 + {tf(17)} 0 {tf(17)+1n} -0.075
@@ -73,6 +71,14 @@ vlad lad 0 pwl(0 0
 + {tf(41)} 0.06875 {tf(41)+1n} 0.075)
 biph pd 0 i = 1e-6*(v(iabs) + v(cen)*v(mask) + v(lad))
 
+* set-point charge
+* A second setpoint, driven from the same logic output, into a held node:
+* its charge a frame is the set point that the offset is measured against.
+xdq vdd 0 injl injq injbq driver
+xspq vdd 0 pdq vsp injbq setpoint
+vheld held 0 {vheld}
+vqsp held pdq 0
+
 * receiver and logic
 xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
@@ -85,7 +91,8 @@ cabove above 0 20f
 
 .control
 set num_threads=1
-save v(en) v(ready) v(above) v(xdut.rst) v(xdut.s1) v(xdut.xcore.a) v(xdut.xcore.b) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(en) v(ready) v(above) v(xdut.rst) v(xdut.s1) v(xdut.s2) v(xdut.xcore.a) v(xdut.xcore.b) i(vqsp)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 let half = vdd/2
 let tcentre = tstart + 12*frame + 300e-9
 let tend = tstart + 42*frame + 60e-9
@@ -96,22 +103,18 @@ tran 0.5n $&tend
 let k = 8
 let dh = 0
 let dl = 0
-let ij = 0
 while k < 12
-  let ta = tstart + k*frame + 198e-9
-  let tp = tstart + k*frame + 295e-9
-  meas tran apre find v(xdut.xcore.a) at=$&ta
+  let tp = tstart + k*frame + 290e-9
   meas tran apost find v(xdut.xcore.a) at=$&tp
   meas tran bpost find v(xdut.xcore.b) at=$&tp
   if k < 10
-    let dh = dh + (apre - bpost)/2
+    let dh = dh + (apost - bpost)/2
   else
-    let dl = dl + (apre - bpost)/2
+    let dl = dl + (apost - bpost)/2
   end
-  let ij = ij + (apre - apost)/4
   let k = k + 1
 end
-let centre = 1.6 + 0.8*(ij - dl)/(dh - dl)
+let centre = 1.6 - 0.8*dl/(dh - dl)
 echo "centre_ua = $&centre"
 alter vcen dc = $&centre
 resume
@@ -128,12 +131,33 @@ if tready > ten
   end
 end
 
-* sampling delay after the reset, frame 8
-let t8 = tstart + 8*frame + 40e-9
+* window and sampling delay, frame 8
+let t8 = tstart + 8*frame
+let trst = -1
+let ts1 = -1
+let ts2 = -1
 meas tran trst when v(xdut.rst)=$&half fall=1 from=$&t8
 meas tran ts1 when v(xdut.s1)=$&half fall=1 from=$&t8
-let s1_delay = (ts1 - trst)*1e9
-echo "s1_delay_ns = $&s1_delay"
+let t8b = t8 + 200e-9
+meas tran ts2 when v(xdut.s2)=$&half fall=1 from=$&t8b
+let window = 0
+if ts1 > trst
+  if trst > t8
+    let s1_delay = (ts1 - trst)*1e9
+    echo "s1_delay_ns = $&s1_delay"
+  end
+end
+if ts2 > ts1
+  if ts1 > t8
+    let window = (ts2 - ts1)*1e9
+  end
+end
+
+* set-point charge, frame 8
+let tqa = t8 + 80e-9
+let tqb = t8 + 250e-9
+meas tran qin integ i(vqsp) from=$&tqa to=$&tqb
+let qsp = -qin*1e12
 
 * trim code
 let tcode = tend - 5e-9
@@ -147,18 +171,19 @@ let code = (vt0 gt half) + 2*(vt1 gt half) + 4*(vt2 gt half) + 8*(vt3 gt half) +
 echo "trim_code = $&code"
 
 * frame table for the post script
-echo "frame kind iph_ua delta_v inj_v above" > frames.txt
+echo "qsp_pc $&qsp" > frames.txt
+if window > 0
+  echo "window_ns $&window" >> frames.txt
+end
+echo "frame kind iph_ua delta_v above" >> frames.txt
 let k = 0
 while k < 42
-  let ta = tstart + k*frame + 198e-9
-  let tp = tstart + k*frame + 295e-9
+  let tp = tstart + k*frame + 290e-9
   let tq = tstart + (k+1)*frame + 30e-9
-  meas tran apre find v(xdut.xcore.a) at=$&ta
   meas tran apost find v(xdut.xcore.a) at=$&tp
   meas tran bpost find v(xdut.xcore.b) at=$&tp
   meas tran vab find v(above) at=$&tq
-  let delta = apre - bpost
-  let inj = apre - apost
+  let delta = apost - bpost
   let iph = 0
   set kind = warm
   if k > 7
@@ -183,16 +208,13 @@ while k < 42
   end
   if k > 14
     let iph = centre
-    set kind = ref
-  end
-  if k > 15
     set kind = warm
   end
   if k > 16
     let iph = centre + (k - 29)*0.00625
     set kind = stair
   end
-  echo "$&k $kind $&iph $&delta $&inj $&vab" >> frames.txt
+  echo "$&k $kind $&iph $&delta $&vab" >> frames.txt
   let k = k + 1
 end
 .endc

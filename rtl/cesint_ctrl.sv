@@ -38,51 +38,63 @@ module cesint_ctrl (
       sync2 <= sync1;
     end
 
-  // frame state; sel doubles as the run flag
-  logic [2:0] slot, frame;
+  // frame state
   logic       run, wrap;
-  assign run  = sel;
+  logic [2:0] slot, frame;
   assign wrap = run && slot == 3'd7;
 
   always_ff @(posedge gclk or negedge en)
     if (!en) begin
+      run   <= 1'b0;
       slot  <= 3'd0;
       frame <= 3'd0;
-    end else if (run) begin
-      slot <= slot + 3'd1;
+    end else begin
+      run <= run | sync2;
+      if (run)
+        slot <= slot + 3'd1;
       if (wrap && frame != NORMAL)
         frame <= frame + 3'd1;
     end
 
   // next-state decode
-  logic       run_n, cal_n;
+  logic       run_n, cal_n, next_cal_n;
   logic [2:0] slot_n, frame_n;
   always_comb begin
-    run_n   = run | sync2;
-    slot_n  = run ? slot + 3'd1 : 3'd0;
-    frame_n = (wrap && frame != NORMAL) ? frame + 3'd1 : frame;
-    cal_n   = run_n && frame_n != NORMAL;
+    run_n      = run | sync2;
+    slot_n     = run ? slot + 3'd1 : 3'd0;
+    frame_n    = (wrap && frame != NORMAL) ? frame + 3'd1 : frame;
+    cal_n      = frame_n != NORMAL;
+    next_cal_n = frame_n < 3'd6;
   end
 
-  // registered frame controls
+  // rising-edge controls
+  // A calibration frame is a decision frame without INJ. COND conditions
+  // the node during the resets that start calibration frames.
   always_ff @(posedge gclk or negedge en)
     if (!en) begin
       sel  <= 1'b0;
       rst  <= 1'b0;
       cond <= 1'b0;
-      s1   <= 1'b0;
-      s2   <= 1'b0;
       inj  <= 1'b0;
       cmp  <= 1'b0;
     end else begin
       sel  <= run_n;
       rst  <= run_n && (slot_n == 3'd0 || slot_n == 3'd7);
-      cond <= cal_n;
-      s1   <= run_n && (slot_n == 3'd0 || slot_n == 3'd7 || (cal_n && slot_n <= 3'd4));
-      s2   <= run_n && (cal_n ? (slot_n <= 3'd4 || slot_n == 3'd7)
-                              : (slot_n == 3'd3 || slot_n == 3'd4));
-      inj  <= run_n && !cal_n && slot_n >= 3'd4 && slot_n <= 3'd6;
+      cond <= run_n && ((slot_n == 3'd0 && cal_n) || (slot_n == 3'd7 && next_cal_n));
+      inj  <= run_n && !cal_n && slot_n >= 3'd2 && slot_n <= 3'd6;
       cmp  <= run_n && slot_n == 3'd6;
+    end
+
+  // sampling switches on the falling edge
+  // Each opens 25 ns into the slot after its last, so A is held once COL has
+  // settled to its lag behind the ramp, and the window is four periods.
+  always_ff @(negedge gclk or negedge en)
+    if (!en) begin
+      s1 <= 1'b0;
+      s2 <= 1'b0;
+    end else begin
+      s1 <= run && (slot == 3'd7 || slot == 3'd0);
+      s2 <= run && slot >= 3'd2 && slot <= 3'd4;
     end
 
   // trim search, bit b tried in frame 6-b

@@ -6,10 +6,11 @@ import math
 import os
 import sys
 
-COLUMNS = ("frame", "kind", "iph_ua", "delta_v", "inj_v", "above")
-KINDS = ("warm", "decide_hi", "decide_lo", "overload", "recover_lo", "dark", "ref", "stair")
+COLUMNS = ("frame", "kind", "iph_ua", "delta_v", "above")
+CONSTANTS = ("qsp_pc", "window_ns")
+KINDS = ("warm", "decide_hi", "decide_lo", "overload", "recover_lo", "dark", "stair")
 FIGURES = ("wrong_decisions", "overload_errors", "recovery_errors", "offset_mv", "offset_signed_mv",
-           "reversals", "trip_ua", "ref_delta_mv", "dark_delta_mv")
+           "reversals", "trip_ua", "setpoint_ua", "mv_per_ua", "dark_delta_mv")
 DEFAULT_FIGURES = ",".join(name for name in FIGURES if name != "trip_ua")
 
 
@@ -17,30 +18,56 @@ class FrameError(Exception):
     pass
 
 
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise FrameError(f"{where}: {error}") from error
+    if math.isnan(value) or math.isinf(value):
+        raise FrameError(f"{where}: {text} is not a number")
+    return value
+
+
 def read_frames(path):
+    """Constants (set-point charge, window) and the frame rows"""
     if not os.path.isfile(path):
         raise FrameError(f"no frame table at {path}")
-    rows = []
     with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0]) != COLUMNS:
+        lines = [(n, line.split()) for n, line in enumerate(handle, start=1)
+                 if line.strip() and not line.startswith("#")]
+
+    # constants, then the header
+    constants = {}
+    while lines and tuple(lines[0][1]) != COLUMNS:
+        number_, fields = lines.pop(0)
+        if len(fields) != 2 or fields[0] not in CONSTANTS or fields[0] in constants:
+            raise FrameError(f"{path}: line {number_} is neither a constant nor the header")
+        constants[fields[0]] = number(fields[1], f"{path}: line {number_}")
+    if not lines:
         raise FrameError(f"{path}: header is not {' '.join(COLUMNS)}")
-    for number, fields in enumerate(lines[1:], start=2):
+    missing = [name for name in CONSTANTS if name not in constants]
+    if missing:
+        raise FrameError(f"{path}: missing {', '.join(missing)}")
+    if constants["qsp_pc"] <= 0 or constants["window_ns"] <= 0:
+        raise FrameError(f"{path}: set-point charge and window must be positive")
+
+    # frames
+    rows = []
+    for number_, fields in lines[1:]:
+        where = f"{path}: line {number_}"
         if len(fields) != len(COLUMNS):
-            raise FrameError(f"{path}: line {number} has {len(fields)} fields")
+            raise FrameError(f"{where} has {len(fields)} fields")
         if fields[1] not in KINDS:
-            raise FrameError(f"{path}: line {number} has unknown kind {fields[1]}")
-        try:
-            values = [int(fields[0])] + [float(x) for x in fields[2:]]
-        except ValueError as error:
-            raise FrameError(f"{path}: line {number}: {error}") from error
-        if any(math.isnan(v) for v in values[1:]):
-            raise FrameError(f"{path}: line {number} holds nan")
-        rows.append({"frame": values[0], "kind": fields[1], "iph_ua": values[1],
-                     "delta_v": values[2], "inj_v": values[3], "above": values[4]})
+            raise FrameError(f"{where} has unknown kind {fields[1]}")
+        if not fields[0].isdigit():
+            raise FrameError(f"{where}: frame {fields[0]} is not a count")
+        rows.append({"frame": int(fields[0]), "kind": fields[1], "iph_ua": number(fields[2], where),
+                     "delta_v": number(fields[3], where), "above": number(fields[4], where)})
     if not rows:
         raise FrameError(f"{path}: no frames")
-    return rows
+    if [r["frame"] for r in rows] != list(range(rows[0]["frame"], rows[0]["frame"] + len(rows))):
+        raise FrameError(f"{path}: frames are not consecutive")
+    return constants, rows
 
 
 def logic_level(volts, vdd):
@@ -70,14 +97,31 @@ def count_wrong(rows, vdd):
     return wrong, overload, recovery
 
 
-def find_flip(rows, vdd):
-    """Staircase flip: the last 0 before the first 1, and that 1"""
+def staircase(rows):
+    """Stair frames, checked for an even rising step"""
     stair = [r for r in rows if r["kind"] == "stair"]
-    if len(stair) < 2:
-        raise FrameError("staircase has fewer than two frames")
+    if len(stair) < 3:
+        raise FrameError("staircase has fewer than three frames")
     steps = [b["iph_ua"] - a["iph_ua"] for a, b in zip(stair, stair[1:])]
-    if not all(s > 0 for s in steps):
+    if min(steps) <= 0:
         raise FrameError("staircase photocurrent does not rise")
+    if max(steps) > 1.01 * min(steps):
+        raise FrameError("staircase steps are uneven, a frame is missing")
+    return stair
+
+
+def slope(stair):
+    """Sampled difference per photocurrent, mV/uA, least squares"""
+    n = len(stair)
+    mean_i = sum(r["iph_ua"] for r in stair) / n
+    mean_d = sum(r["delta_v"] for r in stair) / n
+    num = sum((r["iph_ua"] - mean_i) * (r["delta_v"] - mean_d) for r in stair)
+    den = sum((r["iph_ua"] - mean_i) ** 2 for r in stair)
+    return 1e3 * num / den
+
+
+def find_flip(stair, vdd):
+    """Staircase flip: the last 0 before the first 1, and that 1"""
     levels = [logic_level(r["above"], vdd) for r in stair]
     if None in levels:
         raise FrameError("ABOVE mid-rail in the staircase")
@@ -90,35 +134,34 @@ def find_flip(rows, vdd):
     return stair[first_high - 1], stair[first_high], reversals
 
 
-def reference(rows):
-    refs = [r for r in rows if r["kind"] == "ref"]
-    if len(refs) != 1:
-        raise FrameError(f"expected one reference frame, found {len(refs)}")
-    return refs[0]
-
-
-def evaluate(rows, vdd):
+def evaluate(table, vdd):
     """Figures of one run; the staircase ones are left out, with the reason, when it has no flip"""
+    constants, rows = table
     wrong, overload, recovery = count_wrong(rows, vdd)
     figures = {"wrong_decisions": wrong, "overload_errors": overload, "recovery_errors": recovery}
     darks = [r for r in rows if r["kind"] == "dark"]
     if darks:
         figures["dark_delta_mv"] = darks[-1]["delta_v"] * 1e3
+    stair = staircase(rows)
+    per_ua = slope(stair)
+    if per_ua <= 0:
+        raise FrameError("sampled difference does not rise with the photocurrent")
+
+    # trip against the set point, referred to the sampled difference
+    setpoint = 1e3 * constants["qsp_pc"] / constants["window_ns"]
+    figures.update({"setpoint_ua": setpoint, "mv_per_ua": per_ua})
     try:
-        low, high, reversals = find_flip(rows, vdd)
+        low, high, reversals = find_flip(stair, vdd)
     except FrameError as error:
         figures["problem"] = str(error)
         return figures
-    ref = reference(rows)
-    delta_flip = 0.5 * (low["delta_v"] + high["delta_v"])
-    inj_flip = 0.5 * (low["inj_v"] + high["inj_v"])
-    offset = delta_flip - ref["delta_v"] - inj_flip
+    trip = 0.5 * (low["iph_ua"] + high["iph_ua"])
+    offset = (trip - setpoint) * per_ua
     figures.update({
-        "offset_mv": abs(offset) * 1e3,
-        "offset_signed_mv": offset * 1e3,
+        "offset_mv": abs(offset),
+        "offset_signed_mv": offset,
         "reversals": reversals,
-        "trip_ua": 0.5 * (low["iph_ua"] + high["iph_ua"]),
-        "ref_delta_mv": ref["delta_v"] * 1e3,
+        "trip_ua": trip,
     })
     return figures
 

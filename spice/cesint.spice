@@ -15,12 +15,10 @@ xdcnd VDD VSS COND_L COND condb driver
 xdben VDD VSS BEN_L BEN BENB driver
 xdinj VDD VSS INJ_L INJ INJB driver
 xdcmp VDD VSS CMP_L CMP CMPB driver
+xds1 VDD VSS S1_L S1 S1B driver
+xds2 VDD VSS S2_L S2 S2B driver
 
-* matched late drivers for the samplers
-xds1 VDD VSS S1_L S1 S1B driver_delay
-xds2 VDD VSS S2_L S2 S2B driver_delay
-
-xcore VDD VSS PD IBIAS VSP RST CLR SEL COND BEN BENB S1 S1B S2 S2B INJ INJB
+xcore VDD VSS PD IBIAS VSP RST CLR SEL COND BEN BENB S1 S1B S2 S2B INJB
 + CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC cesint_core
 
 .ends

@@ -1,14 +1,15 @@
 * cesint core
 
-.subckt cesint_core VDD VSS PD IBIAS VSP RST CLR SEL COND BEN BENB S1 S1B S2 S2B INJ INJB
+.subckt cesint_core VDD VSS PD IBIAS VSP RST CLR SEL COND BEN BENB S1 S1B S2 S2B INJB
 + CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC
 
-* pixel and bias
+* pixel, set point and bias
 xpix VDD VSS PD RST CLR SEL COL SNK pixel
+xsp VDD VSS PD VSP INJB setpoint
 xsnk VDD VSS IBIAS BEN BENB COND SNK PD PB sink
 
 * double sampler
-xsam VDD VSS COL A B S1 S1B S2 S2B INJ INJB VSP sampler
+xsam VDD VSS COL A B S1 S1B S2 S2B sampler
 
 * decision
 xcmp VDD VSS A B CMP CMPB PB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC comparator

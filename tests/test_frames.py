@@ -19,29 +19,39 @@ def evaluate(name):
 
 
 def test_flip_offset_and_trip():
-    figures = evaluate("frames_flip_at_12.txt")
-    assert figures["offset_signed_mv"] == pytest.approx(-1.25, abs=1e-6)
-    assert figures["offset_mv"] == pytest.approx(1.25, abs=1e-6)
-    assert figures["trip_ua"] == pytest.approx(2.021875, abs=1e-6)
+    figures = evaluate("frames_flip_at_14.txt")
+    assert figures["trip_ua"] == pytest.approx(2.009375, abs=1e-6)
+    assert figures["setpoint_ua"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["mv_per_ua"] == pytest.approx(80.0, rel=1e-4)
+    assert figures["offset_signed_mv"] == pytest.approx(0.75, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(0.75, abs=1e-4)
     assert figures["wrong_decisions"] == 0
     assert figures["overload_errors"] == 0
     assert figures["reversals"] == 0
 
 
-def test_reference_is_subtracted():
-    figures = evaluate("frames_negative_ref.txt")
-    assert figures["offset_signed_mv"] == pytest.approx(2.75, abs=1e-6)
+def test_offset_scales_with_the_staircase_slope():
+    figures = evaluate("frames_flip_at_14_slope_40.txt")
+    assert figures["mv_per_ua"] == pytest.approx(40.0, rel=1e-4)
+    assert figures["offset_signed_mv"] == pytest.approx(0.375, abs=1e-4)
 
 
-def test_flip_position_moves_offset():
-    figures = evaluate("frames_flip_at_3.txt")
-    assert figures["offset_signed_mv"] == pytest.approx(-5.75, abs=1e-6)
-    assert figures["trip_ua"] == pytest.approx(1.965625, abs=1e-6)
+def test_set_point_is_charge_over_window():
+    figures = evaluate("frames_flip_at_14_window_400.txt")
+    assert figures["setpoint_ua"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["offset_signed_mv"] == pytest.approx(80.75, abs=1e-3)
+
+
+def test_flip_below_the_set_point_is_negative():
+    figures = evaluate("frames_flip_at_10.txt")
+    assert figures["trip_ua"] == pytest.approx(1.984375, abs=1e-6)
+    assert figures["offset_signed_mv"] == pytest.approx(-1.25, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(1.25, abs=1e-4)
 
 
 def test_reversal_takes_first_high():
     figures = evaluate("frames_reversal.txt")
-    assert figures["offset_signed_mv"] == pytest.approx(-4.25, abs=1e-6)
+    assert figures["offset_signed_mv"] == pytest.approx(-3.25, abs=1e-4)
     assert figures["reversals"] == 1
 
 
@@ -66,10 +76,25 @@ def test_logic_level_thresholds():
 
 
 @pytest.mark.parametrize("name", ["garbled_short_line.txt", "garbled_text.txt", "garbled_header.txt",
-                                  "garbled_nan.txt", "garbled_kind.txt", "garbled_empty.txt", "missing.txt"])
+                                  "garbled_nan.txt", "garbled_kind.txt", "garbled_empty.txt", "missing.txt",
+                                  "frames_no_window.txt", "frames_negative_charge.txt",
+                                  "frames_missing_stair.txt"])
 def test_garbled_input_fails(name):
     with pytest.raises(frames.FrameError):
         frames.read_frames(os.path.join(CASES, name))
+
+
+def test_falling_slope_fails():
+    with pytest.raises(frames.FrameError):
+        evaluate("frames_falling_slope.txt")
+
+
+def test_uneven_staircase_fails():
+    constants, rows = frames.read_frames(os.path.join(CASES, "frames_flip_at_14.txt"))
+    stair = [r for r in rows if r["kind"] == "stair"]
+    stair[5]["iph_ua"] += 0.00625
+    with pytest.raises(frames.FrameError):
+        frames.evaluate((constants, rows), VDD)
 
 
 def run(*args):
@@ -78,9 +103,9 @@ def run(*args):
 
 
 def test_command_prints_figures():
-    result = run(os.path.join(CASES, "frames_flip_at_12.txt"), "--vdd", "1.8")
+    result = run(os.path.join(CASES, "frames_flip_at_14.txt"), "--vdd", "1.8")
     assert result.returncode == 0
-    assert "offset_mv = 1.25" in result.stdout
+    assert "offset_mv = 0.75" in result.stdout
     assert "wrong_decisions = 0" in result.stdout
 
 
@@ -91,7 +116,7 @@ def test_command_without_flip_prints_no_offset():
     assert "wrong_decisions = 0" in result.stdout
 
 
-@pytest.mark.parametrize("name", ["garbled_text.txt", "missing.txt"])
+@pytest.mark.parametrize("name", ["garbled_text.txt", "missing.txt", "frames_missing_stair.txt"])
 def test_command_fails_on_garbled_input(name):
     result = run(os.path.join(CASES, name), "--vdd", "1.8")
     assert result.returncode != 0
@@ -99,12 +124,12 @@ def test_command_fails_on_garbled_input(name):
 
 
 def test_command_rejects_unknown_figure():
-    result = run(os.path.join(CASES, "frames_flip_at_12.txt"), "--vdd", "1.8", "--figures", "offset")
+    result = run(os.path.join(CASES, "frames_flip_at_14.txt"), "--vdd", "1.8", "--figures", "offset")
     assert result.returncode != 0
 
 
 def test_command_renames_a_figure():
-    result = run(os.path.join(CASES, "frames_flip_at_12.txt"), "--vdd", "1.8", "--figures", "untrimmed_mv=offset_signed_mv")
+    result = run(os.path.join(CASES, "frames_flip_at_10.txt"), "--vdd", "1.8", "--figures", "untrimmed_mv=offset_signed_mv")
     assert result.returncode == 0
     assert result.stdout.strip() == "untrimmed_mv = -1.25"
 
@@ -112,8 +137,8 @@ def test_command_renames_a_figure():
 def test_dark_frame_is_reported_apart():
     figures = evaluate("frames_dark.txt")
     assert figures["dark_delta_mv"] == pytest.approx(-0.4, abs=1e-6)
-    assert figures["offset_signed_mv"] == pytest.approx(-1.25, abs=1e-6)
-    assert "dark_delta_mv" not in evaluate("frames_flip_at_12.txt")
+    assert figures["offset_signed_mv"] == pytest.approx(0.75, abs=1e-4)
+    assert "dark_delta_mv" not in evaluate("frames_flip_at_14.txt")
 
 
 def test_frame_after_overload_counts_apart():
@@ -122,4 +147,4 @@ def test_frame_after_overload_counts_apart():
     assert high["recovery_errors"] == 1
     assert high["wrong_decisions"] == 0
     assert high["overload_errors"] == 0
-    assert evaluate("frames_flip_at_12.txt")["recovery_errors"] == 0
+    assert evaluate("frames_flip_at_14.txt")["recovery_errors"] == 0
