@@ -57,6 +57,17 @@ Injection reached B
    slot 4, 50 ns before S2 opens, and the offset at typical fell from 1.2 to
    0.2 mV.
 
+Conditioning cut kicked the mirror
+   With the set point on the node, calibration frames read 1.49 mV between
+   A and B in the dark at typical, where decision frames at the trip read
+   0.03 mV, and the offset came out at 1.14 mV. COND opened the 2 uA
+   conditioning branch when RST fell, its drain swung down and kicked the
+   mirror gate that the column sink shares, and COL rose by 2.5 mV and was
+   still 1.7 mV high when A was held 25 ns later. A second switch, on
+   CONDB, now steers the branch to VDD while COND is low, so the mirror
+   never sees the cut. Calibration frames read -0.06 mV and the offset at
+   typical fell to 0.19 mV.
+
 Comparator
 ----------
 

@@ -5,13 +5,40 @@ K {}
 V {}
 S {}
 E {}
-T {driver: inverter pair for one switch gate} -400 -520 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=IN}
-C {devices/opin.sym} -400 -310 0 0 {name=p4 lab=OUT}
-C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=OUTB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
+T {driver: inverter pair for one switch gate} -100 -260 0 0 0.5 0.5 {}
+T {small first stage: OUTB drives a
+pfet gate and the second stage;
+pfet L 0.25 leaks 1000x less than
+L 0.15 at fast, 85 C} -60 -220 0 0 0.2 0.2 {}
+T {edges under 0.3 ns into
+about 30 fF of gate and wire} 340 -220 0 0 0.2 0.2 {}
+N -100 -120 120 -120 {lab=VDD}
+N 120 -120 320 -120 {lab=VDD}
+N 120 -120 120 -90 {lab=VDD}
+N 320 -120 320 -90 {lab=VDD}
+N -100 120 120 120 {lab=VSS}
+N 120 120 320 120 {lab=VSS}
+N 120 90 120 120 {lab=VSS}
+N 320 90 320 120 {lab=VSS}
+N -100 0 80 0 {lab=IN}
+N 80 -60 80 0 {lab=IN}
+N 80 0 80 60 {lab=IN}
+N 120 -30 120 0 {lab=OUTB}
+N 120 0 120 30 {lab=OUTB}
+N 120 0 200 0 {lab=OUTB}
+N 200 0 280 0 {lab=OUTB}
+N 280 -60 280 0 {lab=OUTB}
+N 280 0 280 60 {lab=OUTB}
+N 320 -30 320 0 {lab=OUT}
+N 320 0 320 30 {lab=OUT}
+N 320 0 460 0 {lab=OUT}
+C {devices/iopin.sym} -100 -120 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -100 120 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -100 0 0 0 {name=p3 lab=IN}
+C {devices/opin.sym} 460 0 0 0 {name=p4 lab=OUT}
+C {devices/opin.sym} 460 60 0 0 {name=p5 lab=OUTB}
+C {devices/lab_pin.sym} 200 0 0 1 {name=l1 lab=OUTB}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=MP1
 W=0.84
 L=0.25
 nf=1
@@ -25,14 +52,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=OUTB}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {small first stage: OUTB drives a pfet gate
-and the second stage; pfet L 0.25 leaks
-1000x less than L 0.15 at fast, 85 C} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN1
+C {devices/lab_pin.sym} 120 -60 0 1 {name=l2 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=MN1
 W=0.42
 L=0.15
 nf=1
@@ -46,11 +67,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 120 0 1 {name=l5 lab=OUTB}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l6 lab=IN}
-C {devices/lab_pin.sym} 20 180 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2
+C {devices/lab_pin.sym} 120 60 0 1 {name=l3 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MP2
 W=2
 L=0.25
 nf=1
@@ -64,13 +82,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=OUTB}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=OUT}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=VDD}
-T {edges under 0.3 ns into
-~30 fF of gate and wire} 460 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MN2
+C {devices/lab_pin.sym} 320 -60 0 1 {name=l4 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MN2
 W=1
 L=0.15
 nf=1
@@ -84,7 +97,4 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 120 0 1 {name=l13 lab=OUT}
-C {devices/lab_pin.sym} 380 150 0 0 {name=l14 lab=OUTB}
-C {devices/lab_pin.sym} 420 180 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 320 60 0 1 {name=l5 lab=VSS}
