@@ -9,9 +9,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists logic sim test clean
+.PHONY: all netlists logic layout png sim test clean
 
-all: netlists logic
+all: netlists logic layout
 
 # leaf cells from xschem
 netlists: $(NETLISTS)
@@ -24,6 +24,41 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
 include rtl/logic.mk
+include benches/crossings.mk
+
+# core layout, and the schematic that LVS holds it to
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE_LEAVES = $(shell awk '/^\+/ {next} tolower($$1) ~ /^x/ {print $$NF}' spice/cesint_core.spice | sort -u)
+
+layout: $(BUILD)/layout/cesint_core.gds $(BUILD)/layout/cesint_core.spice
+
+$(BUILD)/layout/cesint_core.gds: layout/cesint_core.tcl
+	@mkdir -p $(BUILD)/layout
+	@echo "magic cesint_core"
+	@rm -f $@
+	@cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cesint_core.tcl \
+	  </dev/null >cesint_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/cesint_core.log)"; exit 1; }
+	@test -s $(BUILD)/layout/setpoint.gds || { echo "magic wrote no setpoint.gds"; rm -f $@; exit 1; }
+
+# leaf netlists and the core level, for LVS
+$(BUILD)/layout/cesint_core.spice: spice/cesint_core.spice $(NETLISTS)
+	@mkdir -p $(BUILD)/layout
+	@echo "schematic cesint_core: $(CORE_LEAVES)"
+	@{ echo "* cesint_core for LVS, written by make from spice/cesint_core.spice and build/xschem"; \
+	  for cell in $(CORE_LEAVES); do \
+	    test -f $(BUILD)/xschem/$$cell.spice || { echo "no netlist of $$cell" >&2; exit 1; }; \
+	    cat $(BUILD)/xschem/$$cell.spice; \
+	  done; \
+	  grep -v '^\*' spice/cesint_core.spice; } >$@.tmp && mv $@.tmp $@
+
+# layout snapshot for the documents
+png: doc/cesint_core.png
+
+doc/cesint_core.png: $(BUILD)/layout/cesint_core.gds scripts/layout_png.py
+	@echo "klayout snapshot $@"
+	@klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
 # whole bench at typical
 sim: all

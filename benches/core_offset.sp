@@ -6,7 +6,7 @@ cesint offset before trim
 * frame timing
 * frame k starts at k*400 ns; frame 0 only settles the node
 .param frame = 400n
-.param vsp = 1.0
+.param vsp = 0.94
 .param vheld = 1.0
 .func tf(k) {k*frame - 45n}
 .csparam frame = frame

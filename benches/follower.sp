@@ -8,7 +8,7 @@ cesint follower gain
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 xbias vddb ibias 0 bias_mirror
-vvsp vsps 0 1.0
+vvsp vsps 0 0.94
 rvsp vsps vsp 1k
 
 * controls in place of the logic

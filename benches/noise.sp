@@ -5,7 +5,10 @@ cesint decision noise estimate
 * decision. The sampled noise of A is weighted by the double sampling,
 * 4 sin^2(pi f T) with T = 200 ns, which counts A and B. The comparator is
 * linearised as at the start of evaluation and weighted by sinc^2(pi f Tint),
-* Tint being its integration time from one strobe.
+* Tint being its integration time from one strobe. Two terms of the node are
+* added from quantities that an .ac run of the same front end measures: the
+* photocurrent's shot noise over the window at the trip current, and the kT/C
+* of the set-point switches that hold BP while A and while B is sampled.
 
 .include $ROOT/benches/parts.spice
 .include $ROOT/spice/cesint.spice
@@ -15,15 +18,19 @@ cesint decision noise estimate
 .param vpd = {vdd < 1.7 ? 0.80 : (vdd < 1.9 ? 1.02 : 1.23)}
 .param vcm = {vdd < 1.7 ? 0.35 : (vdd < 1.9 ? 0.9 : 1.4)}
 .param ck0 = 0 rl = 1T
+.param vsp = 0.94 window = 200n
+.csparam vset = vsp
+.csparam window = window
 
 * front end
 * PD held at its mid-window level, S1 closed so A tracks COL
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 xbias vddb ibias 0 bias_mirror
-vvsp vsps 0 1.0
+vvsp vsps 0 {vsp}
 rvsp vsps vsp 1k
 vpd pd 0 {vpd} ac 1
+xpd pd 0 photodiode
 vhi his 0 {vdd}
 rsel his sell 100
 rben his benl 100
@@ -44,6 +51,16 @@ rt4 los trim4 100
 xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
 
+* set-point capacitance
+* a second setpoint with BP held at VSS, its PD driven like the node
+vpdq pdq 0 {vpd} ac 1
+rinjq his injbq 100
+xspq vdd 0 pdq vsp injbq setpoint
+
+* simulation temperature, for kT
+btemp tempc 0 v = temper
+rtemp tempc 0 1meg
+
 * comparator alone
 * strobed once for its integration time, then held in evaluation with its
 * integration nodes loaded near the start of a decision
@@ -59,9 +76,11 @@ rinp sp inp 10 noisy=0
 rinn sn inn 10 noisy=0
 xchp inp 0 sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 mf=1 m=1
 xchn inn 0 sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 mf=1 m=1
-rlp xcn.xp 0 {rl} noisy=0
-rln xcn.xn 0 {rl} noisy=0
-xcn vddc 0 inp inn cmpc cmpcb pbc his los los los los los dnc comparator
+rlp xcnp 0 {rl} noisy=0
+rln xcnn 0 {rl} noisy=0
+xcn vddc 0 inp inn cmpcb pbc xcnp xcnn dnc comparator
+xcntp vddc 0 xcnp los los los los los his tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 trim_array
+xcntn vddc 0 xcnn tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 tcd0 tcd1 tcd2 tcd3 tcd4 tcd5 trim_array
 
 .control
 set num_threads=1
@@ -83,7 +102,7 @@ reset
 op
 
 * comparator
-noise v(xcn.xn, xcn.xp) vinp dec 40 1k 100g
+noise v(xcnn, xcnp) vinp dec 40 1k 100g
 setplot noise1
 let f = frequency
 let x = pi*f*$tint_s
@@ -114,9 +133,40 @@ while k < n
 end
 let sampled = sqrt(acc)*1e3
 echo "sampled_mv = $&sampled"
+set sampled_s = "$&sampled"
 
-let sigma = sqrt(sampled^2 + $cmp_s^2)
-echo "noise: sigma_mv is an estimate from .noise, not a transient noise run"
+* node and set-point capacitance, follower gain at 1 MHz
+save v(tempc) i(vpd) i(vpdq) v(xdut.xcore.a)
+op
+let kelvin = v(tempc) + 273.15
+set kelvin_s = "$&kelvin"
+ac lin 1 1meg 1meg
+let w = 2*pi*1e6
+let cnode = abs(imag(i(vpd)))/w
+let csp = abs(imag(i(vpdq)))/w
+let gain = mag(v(xdut.xcore.a))
+let cnode_pf = cnode*1e12
+let csp_pf = csp*1e12
+echo "c_node_pf = $&cnode_pf"
+echo "c_sp_pf = $&csp_pf"
+echo "follower_gain = $&gain"
+
+* photocurrent shot noise
+* q I T of charge over the window, I being the trip current C_sp VSP / T
+let itrip = csp*vset/window
+let shot = gain*sqrt(1.602e-19*itrip*window)/cnode*1e3
+echo "shot_mv = $&shot"
+
+* set-point switches' kT/C
+* BP sees Csp in series with the rest of the node; the switch to VSS holds it
+* while A is sampled and the switch to VSP while B is, so the two add. This
+* is an upper bound, since the follower and the sampler filter it further.
+let cbp = csp*(cnode - csp)/cnode
+let setpoint = gain*csp/cnode*sqrt(2*1.381e-23*$kelvin_s/cbp)*1e3
+echo "setpoint_ktc_mv = $&setpoint"
+
+let sigma = sqrt($sampled_s^2 + $cmp_s^2 + shot^2 + setpoint^2)
+echo "noise: sigma_mv is an estimate from .noise and from kT/C and shot noise, not a transient noise run"
 echo "sigma_mv = $&sigma"
 .endc
 

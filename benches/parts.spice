@@ -1,10 +1,14 @@
 * bench parts
 
 * photodiode junction
-* n+ on p-well, 1.0 pF at the 1.2 V reset level of tt; the photocurrent is a
-* separate source from PD to VSS in each bench
-.subckt photodiode PD VSS
-xd VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=1130 perim=134.5
+* n+ on p-well, cpd pF at the 1.2 V reset level of tt; the photocurrent is a
+* separate source from PD to VSS in each bench. The junction is drawn as area
+* alone, 5 fF larger in place of a 134 um perimeter, because the kit model's
+* sidewall charge steps at 0.1 V of forward bias (php 0.2 V), where an
+* overloaded node goes, and the step stops a transient whose time step is
+* held below about 0.1 ns.
+.subckt photodiode PD VSS cpd=1
+xd VSS PD sky130_fd_pr__diode_pw2nd_05v5 area={1135.5*cpd} perim=0
 .ends
 
 * bias current source

@@ -23,7 +23,7 @@ vclk clks 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clks clk 100
 ven ens 0 pwl(0 0 1000n 0 1000.5n {vdd})
 ren ens en 100
-vvsp vsps 0 1.0
+vvsp vsps 0 0.94
 rvsp vsps vsp 1k
 
 * photodiode at 2 uA

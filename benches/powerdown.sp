@@ -10,7 +10,7 @@ vclk clks 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clks clk 100
 ven ens 0 0
 ren ens en 100
-vvsp vsps 0 1.0
+vvsp vsps 0 0.94
 rvsp vsps vsp 1k
 vddb vddb 0 {vdd}
 

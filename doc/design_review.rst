@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the
-specification and the plan, and again later from the specification and plan
-alone. Each row below is a failing case that they worked through, the change
-it caused, and the bench or test that now covers it. Rows 12 to 15 come from
-the second reading. Severity follows the effect on a binding row: high breaks
-one outright, medium breaks one at a corner or in some wake-ups, low is a
-wrong formula or note.
+specification and the plan. Rows 1 to 11 come from that reading, rows 12 to
+24 from reading the first cut at its netlists, benches and waveforms, and
+rows 25 to 31 from the reading that led to revision 2, in which the set-point
+charge moved onto the integrating node. Each row is a failing case that was
+worked through, the change it caused, and the bench or test that now covers
+it. Severity follows the effect on a binding row: high breaks one outright,
+medium breaks one at a corner or in some wake-ups, low is a wrong formula or
+note. Where revision 2 replaced a fix, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +27,12 @@ wrong formula or note.
        decision. The trim's weight follows the input pair's I/gm, which moved
        by 1.6 to 6 times between the two, so 5 to 20 mV of offset remained at
        decisions, and an offset bench at the calibration point could not see it.
-     - Calibration frames draw 2 uA from the node (COND) and sample A and B on
-       the same edge, so trimming happens at a decision's common mode. The tail
-       is a current source from IBIAS and the pair is lvt. The offset is taken
-       at the trip, with VSP at its set-point value.
+     - Calibration frames draw 2 uA from the node (COND), so trimming happens
+       at a decision's common mode. The tail is a current source from IBIAS
+       and the pair is lvt. In revision 2 a calibration frame is a decision
+       frame without INJ, COND acts in its reset slots only, and the offset is
+       taken at the trip against the set-point charge measured in the same
+       run.
      - whole: offset_mv at every corner and over mismatch
    * - 2
      - high
@@ -89,8 +93,9 @@ wrong formula or note.
      - medium
      - With A sampled 50 ns after RST fell, both samples clipped above about
        20 uA at slow and ABOVE read 0 at ten times the set point.
-     - S1 opens just after RST falls, through the same added driver delay as
-       S2, so A is the reset level and the window stays 200 ns.
+     - A is held early in the window. In revision 2 S1 opens 25 ns after RST
+       falls, on the falling clock edge, and at 50 uA A - B is still
+       hundreds of millivolts positive.
      - whole: overload_errors (project row overload)
    * - 10
      - medium
@@ -120,9 +125,10 @@ wrong formula or note.
      - A purely dark reference frame starts from an unsettled soft reset, so A
        is held about 2 mV low while B settles, and the subtracted reference
        shifts the measured offset by about +2 mV.
-     - The reference frame keeps the trip photocurrent until RST falls and
-       removes it only for the integration window.
-     - whole: ref_delta_mv printed with offset_mv
+     - Replaced in revision 2. There is no reference frame: the offset is the
+       flip current against the set-point charge of a second setpoint
+       instance into a held node, over the measured window.
+     - whole: offset_mv, setpoint_ua; tests/test_frames.py
    * - 14
      - high
      - With EN low, a lit node falls below ground until the lvt reset switch,
@@ -147,45 +153,41 @@ wrong formula or note.
        corner and the parasitics rather than a ratio. By hand it falls to
        about 0.6 mV at fast and with low passives at typical, giving a range
        under +/-22 mV, and extraction may cut it by a further 40%.
-     - Not fixed yet. The trim bench measures 0.98, 0.97 and 0.83 mV a code
-       at typical, slow (high passives) and fast (low passives), with a range
-       of +/-26 to 31 mV (schematic, signoff run). The crossing of typical
-       transistors with low passives and the extracted unit are not run yet.
-       A ratio-based trim (current trim, or an integration node that is
-       mostly MIM) is the candidate fix.
-     - trim: trim_range_low, trim_range_high and trim_step at every corner;
-       crossings and extraction pending
+     - Not fixed. The unit is now 1.13 um a side: 0.79 to 0.91 mV a code and
+       +/-25 to 29 mV at the three corners (schematic). At the crossings the
+       step runs from 0.63 mV (low passives) to 1.14 mV (high passives), and
+       the range falls to 20.0 mV at ff 1.62 V -40 C and 20.1 mV at typical
+       transistors with low passives. A ratio-based unit is the candidate
+       fix; the miss is on signoff/pending.
+     - trim rows at every corner; make crossings; pending
+       trim_range_crossings
    * - 17
      - medium
      - The matched S1 and S2 delay is shortest at fast (about 9 ns) where the
        follower settles slowest, so part of the reset-feedthrough pedestal
        stays on A - B there and lowers the trip.
-     - No change. Once INJ moved to slot 4 and the pair's well to VDD, the
-       reference frame reads 0.04 mV between A and B at fast, so the pedestal
-       left by the short delay is negligible. Opening S1 and S2 on the falling
-       clock edge stays the fix if extraction brings it back.
-     - whole: offset_mv and s1_delay_ns at fast
+     - Replaced in revision 2: S1 and S2 are registered on the falling clock
+       edge and the delay cell is gone (row 27).
+     - whole: offset_mv and s1_delay_ns at every corner
    * - 18
      - medium
      - INJ moves at the start of slot 5, up to 30 ns before S2 opens, so the
        coupling of A's step through the input pair to B is absorbed by COL,
        and calibration, which holds INJ off, cannot see it.
-     - Fixed differently. INJ now rises at the start of slot 4, 50 ns before
-       S2 opens, so COL settles from the coupling while B still tracks it. The
-       offset at typical fell from 1.2 to 0.2 mV. The pair's well moved from
-       the tail to VDD, which removed a second path (B's step at slot 3 into
-       A, 2.6 mV at slow).
+     - Replaced in revision 2. The set point now lifts PD in slot 2, 175 ns
+       before S2 opens, and A never sees it. The pair's well moved from the
+       tail to VDD, which removed a second path (B's step at slot 3 into A,
+       2.6 mV at slow).
      - whole: offset_mv over corners and mismatch
    * - 19
      - medium
      - One VSP for every corner leaves the trip at about 2.3 uA at slow and
        1.7 uA at fast, so the 2.4 and 1.6 uA decisions keep only 4 to 5% of
        margin, about 7 mV at the sampled difference.
-     - The set point is 2.0 uA at typical. VSP is 0.522 V in every bench,
-       chosen so that the margins at slow and fast are equal, and the whole
-       bench prints the staircase centre at each corner so the margin is
-       seen. A set point trimmed per corner is left to the system.
-     - whole: wrong_decisions and centre_ua at every corner
+     - Replaced in revision 2: the trip follows only the capacitors' corner
+       (row 25). One VSP in every bench, chosen so that the margins at the
+       two capacitor corners are equal; the whole bench prints setpoint_ua.
+     - whole: wrong_decisions, setpoint_ua and trip_ua at every corner
    * - 20
      - medium
      - A staircase of +/-4 mV centred on 2.0 uA never reaches the trip at slow
@@ -198,17 +200,17 @@ wrong formula or note.
      - low
      - The trim units are mult copies, which share one mismatch draw, so a
        fixed-seed run overstates the error of the high bits.
-     - Open. The generator can repeat the instances, at the cost of a
-       longer whole bench.
+     - No change. It is a pessimism of the mismatch run, not an unmet
+       figure: the README says so.
      - offset_calibrated_mismatch
    * - 22
      - medium
      - At the crossing of ff, 1.62 V and -40 C with low passives, the trim
        step scales to about 0.54 mV by hand, a range of +/-17 mV, under the
        +/-22 mV budget; at 85 C with high passives it is about 1.5 mV.
-     - Open. The crossings are not run yet. A larger unit (about 1.25 um a
-       side) or a seventh bit are the candidate fixes.
-     - crossings (pending); trim rows at the three corners
+     - Confirmed by the crossings run: 0.63 mV a code and +/-20.0 mV there.
+       See row 16.
+     - make crossings; pending trim_range_crossings
    * - 23
      - medium
      - After the 50 uA frame B holds near 0 V, so when S2 closes in the next
@@ -224,6 +226,97 @@ wrong formula or note.
      - The 150 mV step of B quoted for row 18's second path does not follow
        from a frame at the trip, where B moves about 80 mV at slot 3.
      - Wrong as a fault, right as a note. The 154 mV step was read in the
-       reference frame, whose window is dark, so B jumps from the previous
-       frame's end to the reset level.
-     - whole: ref_delta_mv
+       first cut's reference frame, whose window was dark. Revision 2 has no
+       reference frame.
+     - whole: recovery_errors
+   * - 25
+     - high
+     - With the set point on A, the trip was k_inj VSP C_node / (A_SF T). The
+       sampled difference per microampere was 81.8 mV at typical, 71.3 at
+       slow and 95.9 at fast, and 69.2 and 99.9 at two process corners inside
+       the ranges, where the trip reached 2.38 and 1.60 uA, on the edges of
+       the 2.4 and 1.6 uA decisions.
+     - Revision 2. Csp (setpoint leaf) lifts PD by Csp VSP / C_node while INJ
+       is high, so the trip is Csp VSP / T and follows only the capacitors'
+       corner. VSP is one value in every bench.
+     - whole: decisions, trip_ua and setpoint_ua at every corner; crossings;
+       trip_pd2p (project row, a 2 pF photodiode at typical)
+   * - 26
+     - high
+     - Calibration frames (COND on, S1 and S2 on one edge, INJ off) left the
+       comparator in another state than decision frames. In the first cut's
+       mismatch run at typical, parts pinned within one step at code 32
+       flipped in decision frames from -1.33 to +2.23 mV, because the tail
+       node floats between strobes at a level that follows the frame's
+       history.
+     - A calibration frame is a decision frame without INJ. An nfet holds
+       the comparator's tail at VSS while CMP is low, so every strobe starts
+       alike; without it a strobe after a common mode 400 mV lower moved the
+       threshold by 0.91 mV.
+     - offset_calibrated_mismatch at every corner; comparator:
+       strobe_history (project row, 0 mV at every corner)
+   * - 27
+     - high
+     - With S1 opening about 5 ns after RST fell, A was held before COL's lag
+       behind the ramp had built up, while B held the whole lag: A - B at the
+       trip was short by 2.45 mV at fast and 1.34 mV at typical, which
+       calibration frames do not carry, and a difference read between the
+       hold capacitors cannot see it.
+     - S1 and S2 are registered on the falling clock edge, so each opens 25 ns
+       into the slot after its last and the window is four clock periods. The
+       offset is the flip current against the set-point charge measured in
+       the same run.
+     - whole: offset_mv, s1_delay_ns; tests/test_frames.py (known answers
+       for a factor of 2, a swapped sign and a missing frame)
+   * - 28
+     - medium
+     - In the dark a soft reset creeps 30 to 95 mV above a lit one, so a dark
+       calibration runs at a higher common mode than decisions. The first
+       cut's tail held 95% of its current only up to 0.70 V of input at slow,
+       and at a cold low-supply process corner fell to 60% at the trip and 42%
+       in calibration, which moves the trim's weight by up to 1.5 mV.
+     - COND draws 2 uA from PD in the calibration frames' reset slots only,
+       so the reset ends at the lit level. The tail, its switch and the pair
+       are sized to hold 95% of the tail current at the common mode of a
+       decision and a calibration at every corner and crossing.
+     - comparator: tail_headroom (project row, 0.993 to 0.997 at the corners
+       and crossings, schematic)
+   * - 29
+     - medium
+     - The comparator and noise benches set their common mode from VDD alone
+       (0.35, 0.9, 1.4 V), far from the 0.72 and 1.25 V that the front end
+       gives at slow and fast, so a crossing would be tested at the wrong
+       operating point.
+     - The comparator benches run the pixel, sink and sampler in the same
+       deck and take COL's lit reset level as their common mode.
+     - comparator and trim rows at every corner; crossings
+   * - 30
+     - low
+     - The noise estimate left out the photocurrent's shot noise (about
+       0.1 mV on A - B at 2 uA) and the set-point switch's kT/C (about 22 uV).
+     - Both are computed in the noise bench from its own node capacitance and
+       follower gain, printed apart and added, labelled as an estimate.
+     - noise: sigma_mv with shot_mv and setpoint_ktc_mv (0.087 mV and
+       22 uV at typical)
+   * - 31
+     - low
+     - A copy of the first cut's whole deck with a 0.2 ns step limit stopped
+       with 'timestep too small' at 4.035 us at typical, so the deck
+       converged only because of its step limit.
+     - Two causes. At 0.1 ns the deck stopped in the 50 uA frame on the
+       kit diode's sidewall charge step at 0.1 V forward; the bench
+       photodiode is now area only, and the deck finishes at 0.1 ns. At
+       0.2 ns it still stops at 4.110 us with every node static, on an
+       ngspice time-point near-miss at a clock edge that moves with the edge;
+       0.1, 0.15 and 0.25 ns pass. No circuit mend applies.
+     - recorded runs of the whole deck at 0.1, 0.2 and 0.25 ns (doc/failures.rst)
+   * - 32
+     - medium
+     - The fixed half-unit imbalance between the two trim arrays shifts
+       calibration and decision strobes alike, so the search still
+       truncates: the residual lies between 0 and 1 step, one-sided, and
+       the mismatch runs show a mean offset near -1 mV.
+     - Not fixed. A half unit switched by INJB, present only in calibration
+       strobes, would make the search round; it changes the trim array, the
+       layout and the model, and is on signoff/pending.
+     - offset_calibrated_mismatch; pending trim_rounding

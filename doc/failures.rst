@@ -40,13 +40,14 @@ Reset feedthrough pedestal
    whole bench read -2.6 mV of offset at typical. The delay stage of
    driver_delay now loads a 55 fF MIM instead of 10 fF, so S1 opens 7.3 ns
    after RST at typical (4.8 ns at fast, 14.9 ns at slow), and the offset
-   reads -1.2 mV at typical.
+   reads -1.2 mV at typical. Revision 2 replaced the delay cell: S1 opens
+   25 ns after RST, on the falling clock edge.
 
 Staircase read a disturbed first step
-   The first staircase frame followed the reference frame, whose window is
-   dark, and reset from a higher level, so its sampled difference sat 2 mV
-   off the staircase and the flip was taken against it (5.9 mV at slow,
-   sample 7). A frame at the centre current now separates the two, in the
+   In the first cut, the first staircase frame followed the reference
+   frame, whose window is dark, and reset from a higher level, so its
+   sampled difference sat 2 mV off the staircase and the flip was taken
+   against it (5.9 mV at slow, sample 7). A frame at the centre current now separates the two, in the
    whole and core_offset benches.
 
 Injection reached B
@@ -68,6 +69,34 @@ Conditioning cut kicked the mirror
    never sees the cut. Calibration frames read -0.06 mV and the offset at
    typical fell to 0.19 mV.
 
+Extracted set point larger than its schematic
+   On the extracted core the trip sat 0.094 uA above the set-point charge
+   that the bench measured, which read as 5.8 mV of offset at typical.
+   Magic extracts 18 fF between the plates of a 14 um MIM beyond the
+   device itself, so the drawn Csp carries 4.6% more charge than the
+   schematic setpoint that served as the bench's reference. The layout
+   script now also draws the set point alone with the same procedure, the
+   bench's reference instance is that extraction, and the offset at typical
+   reads 0.36 mV. The larger Csp moved the trips up by the same 4.6%, so
+   VSP went from 1.0 to 0.94 V to keep the margins at the two capacitor
+   corners equal.
+
+Photodiode charge step at 0.1 V forward
+   A copy of the whole deck with a 0.1 ns step limit stopped in the 50 uA
+   frame with PD at -0.100 V. The kit's pw2nd diode model steps its
+   sidewall charge at 0.1 V of forward bias. The bench's photodiode is now
+   drawn as area only, 1135.5 um2 for the same 1.0 pF at 1.2 V, and the
+   deck finishes at 0.1 ns.
+
+Whole deck stops at 0.2 ns
+   With a 0.2 ns step limit the whole deck still stops at 4.110 us, on
+   every version of the design, with every node static. The time points
+   drift 4e-22 s a step short of the clock edge, and ngspice then forces a
+   step of about 1e-19 s that no source current can meet. Delaying the clock
+   by 1 ps moves the stop with it, and limits of 0.1, 0.15 and 0.25 ns all
+   pass, so the deck does not depend on its step limit. No deck or circuit
+   mend exists; minbreak and delmin had no effect in this ngspice.
+
 Comparator
 ----------
 
@@ -79,6 +108,26 @@ B's step reached A through the tail
    the offset at slow fell from 2.0 to 0.7 mV. The body effect cut the trim
    step at fast from 0.89 to 0.65 mV (range +/-20.6 mV), so the trim MIMs grew
    from 1 um to 1.1 um a side, for 0.83 mV and +/-26 mV.
+
+Tail floated between strobes
+   With the pair widened, a strobe after a common mode 400 mV lower moved
+   the threshold at code 8 by 0.91 mV, because the tail node kept a level
+   that followed the frame's history. An nfet now holds the tail at VSS
+   while CMP is low, and the history figure reads 0 mV at every corner.
+
+Leakage into the held tail
+   With the tail held at VSS a regular-Vt tail switch leaked 0.35 uA at
+   fast. The switch is hvt and leaks 1.2 nA.
+
+Trim step fell with the wider pair
+   The wider input pair loaded XP and XN, and the step fell to 0.74 mV at
+   fast with a range of 23.4 mV. The trim unit went from 1.1 to 1.13 um a
+   side, for 0.79 to 0.91 mV at the three corners.
+
+Common mode not applied
+   A measured value did not survive `destroy $curplot`, so `alterparam vcm`
+   failed and the comparator bench ran at 0.9 V. Every carried value is
+   declared before the first analysis.
 
 Latch hysteresis
    The NOR latch loaded the comparator's outputs differently in each state.
@@ -141,3 +190,23 @@ Whole bench stalled at the first clock edge
 Failed measure kept the trim code at 0
    A node name built from a loop variable (trim$&bit) found nothing, and the
    measure kept its old value. Each bit is measured by name.
+
+Layout
+------
+
+Contacts across abutted guard rings
+   Magic forbids contacts that overlap across subcells. The rings are spaced
+   0.6 um apart.
+
+MIM too close to other m3
+   Via3 drops and trim lines sat within 1.34 um of the capacitors (capm.11).
+   Every m3 line now keeps 1.6 um from the arrays.
+
+Trim strips shorted to the ring
+   The first strips drawn for single-finger bleeds and switches tied both
+   to the ring and shorted the inner nodes to VSS. A test extraction caught
+   it, and the strips were redrawn.
+
+Estimated loads in the LVS netlist
+   The leaves' estimated wire loads are ideal capacitors, which LVS refuses.
+   They are gone from the leaves now that extraction gives the wiring.

@@ -12,6 +12,8 @@ xsnk VDD VSS IBIAS BEN BENB COND SNK PD PB CONDB sink
 xsam VDD VSS COL A B S1 S1B S2 S2B sampler
 
 * decision
-xcmp VDD VSS A B CMP CMPB PB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC comparator
+xcmp VDD VSS A B CMPB PB XP XN DEC comparator
+xtrp VDD VSS XP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRB0 TRB1 TRB2 TRB3 TRB4 TRB5 trim_array
+xtrn VDD VSS XN TRB0 TRB1 TRB2 TRB3 TRB4 TRB5 TRD0 TRD1 TRD2 TRD3 TRD4 TRD5 trim_array
 
 .ends

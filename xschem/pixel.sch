@@ -20,10 +20,6 @@ T {1 pF integration cap
 T {power-down clamp: sinks a
 lit PD's 2 uA at a few mV,
 so MRST stays off} -190 170 0 0 0.2 0.2 {}
-T {estimated
-wire load} 260 160 0 0 0.2 0.2 {}
-T {estimated
-wire load} 700 200 0 0 0.2 0.2 {}
 N -200 -140 120 -140 {lab=VDD}
 N 120 -140 420 -140 {lab=VDD}
 N 120 -140 120 -90 {lab=VDD}
@@ -31,27 +27,19 @@ N 420 -140 420 -30 {lab=VDD}
 N 120 -30 120 60 {lab=PD}
 N -200 60 0 60 {lab=PD}
 N 0 60 120 60 {lab=PD}
-N 120 60 240 60 {lab=PD}
-N 240 60 380 60 {lab=PD}
+N 120 60 380 60 {lab=PD}
 N 380 0 380 60 {lab=PD}
 N 0 60 0 90 {lab=PD}
 N 120 60 120 90 {lab=PD}
-N 240 60 240 90 {lab=PD}
 N 420 30 420 120 {lab=COL}
 N 420 120 420 150 {lab=COL}
-N 420 120 680 120 {lab=COL}
-N 680 120 760 120 {lab=COL}
-N 680 120 680 130 {lab=COL}
+N 420 120 760 120 {lab=COL}
 N 420 210 420 260 {lab=SNK}
 N 420 260 640 260 {lab=SNK}
 N -200 300 0 300 {lab=VSS}
 N 0 300 120 300 {lab=VSS}
-N 120 300 240 300 {lab=VSS}
-N 240 300 680 300 {lab=VSS}
 N 0 150 0 300 {lab=VSS}
 N 120 150 120 300 {lab=VSS}
-N 240 150 240 300 {lab=VSS}
-N 680 190 680 300 {lab=VSS}
 C {devices/iopin.sym} -200 -140 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 300 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -200 60 0 1 {name=p3 lab=PD}
@@ -124,13 +112,3 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -40 120 0 0 {name=l6 lab=CLR}
 C {devices/lab_pin.sym} 0 120 0 1 {name=l7 lab=VSS}
-C {devices/capa.sym} 240 120 0 0 {name=CWPD
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 680 160 0 0 {name=CWCOL
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}

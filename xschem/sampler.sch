@@ -15,10 +15,6 @@ is alike on A and B} 420 -250 0 0 0.2 0.2 {}
 T {hold 0.4 pF:
 kTC 0.14 mV on A - B} 210 120 0 0 0.2 0.2 {}
 T {hold 0.4 pF, as A} 530 120 0 0 0.2 0.2 {}
-T {estimated
-wire load} -10 240 0 0 0.2 0.2 {}
-T {estimated
-wire load} 630 240 0 0 0.2 0.2 {}
 N -200 -80 600 -80 {lab=COL}
 N 120 -80 120 -30 {lab=COL}
 N 280 -80 280 -30 {lab=COL}
@@ -28,17 +24,13 @@ N -200 80 280 80 {lab=A}
 N 120 30 120 80 {lab=A}
 N 280 30 280 80 {lab=A}
 N 200 80 200 120 {lab=A}
-N 40 80 40 120 {lab=A}
 N 440 80 760 80 {lab=B}
 N 440 30 440 80 {lab=B}
 N 600 30 600 80 {lab=B}
 N 520 80 520 120 {lab=B}
-N 680 80 680 120 {lab=B}
-N -200 220 680 220 {lab=VSS}
-N 40 180 40 220 {lab=VSS}
+N -200 220 520 220 {lab=VSS}
 N 200 180 200 220 {lab=VSS}
 N 520 180 520 220 {lab=VSS}
-N 680 180 680 220 {lab=VSS}
 C {devices/iopin.sym} -200 -160 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 220 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -200 -80 0 1 {name=p3 lab=COL}
@@ -114,13 +106,3 @@ C {devices/lab_pin.sym} 560 0 0 0 {name=l7 lab=S2B}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=CHA model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 150 0 0 {name=CHB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/capa.sym} 40 150 0 0 {name=CWA
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 680 150 0 0 {name=CWB
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}

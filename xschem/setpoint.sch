@@ -6,27 +6,24 @@ V {}
 S {}
 E {}
 T {setpoint: set-point charge onto the integrating node} -240 -220 0 0 0.5 0.5 {}
-T {Csp 0.4 pF: trip Csp VSP / T, 2.0 uA
-at VSP 1.0 V; a 14 um square keeps the
-edge term small against the area term;
-BP on the bottom plate, which it drives} 30 -150 0 0 0.2 0.2 {}
+T {Csp 0.4 pF, 0.42 pF as extracted: trip
+Csp VSP / T, 1.97 uA at VSP 0.94 V; a 14 um
+square keeps the edge term small against
+the area term; BP on the bottom plate,
+which it drives} 30 -150 0 0 0.2 0.2 {}
 T {BP to VSP while INJ is high: lvt, on at
 slow with its source at 1 V and body at
 VDD; tau 5 ns into Csp} 360 -30 0 0 0.2 0.2 {}
 T {BP to VSS otherwise} 360 120 0 0 0.2 0.2 {}
-T {estimated
-wire load} 50 140 0 0 0.2 0.2 {}
 N -200 -60 0 -60 {lab=PD}
 N 0 -60 0 -30 {lab=PD}
 N 0 30 0 80 {lab=BP}
 N 0 80 320 80 {lab=BP}
 N 320 50 320 110 {lab=BP}
-N 160 80 160 120 {lab=BP}
 N 320 -10 320 -100 {lab=VSP}
 N 320 -100 520 -100 {lab=VSP}
 N -200 220 320 220 {lab=VSS}
 N 320 170 320 220 {lab=VSS}
-N 160 180 160 220 {lab=VSS}
 C {devices/iopin.sym} -200 -120 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 220 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -200 -60 0 1 {name=p3 lab=PD}
@@ -66,8 +63,3 @@ spiceprefix=X
 C {devices/lab_pin.sym} 280 140 0 0 {name=l3 lab=INJB}
 C {devices/lab_pin.sym} 320 140 0 1 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} 0 80 0 0 {name=l5 lab=BP}
-C {devices/capa.sym} 160 150 0 0 {name=CWBP
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}

@@ -6,26 +6,24 @@ comparator input-referred noise, an estimate
 * noiseless loads, and .noise gives the input-referred density S(f). The
 * integrator's response over T is sinc(pi f T), so
 *   sigma^2 = integral of S(f) sinc^2(pi f T) df, which is S/(2T) for white S.
+* The common mode is COL's level 25 ns after a lit reset, from a front-end
+* run at the same corner.
 
-.param vcm = {vdd < 1.7 ? 0.35 : (vdd < 1.9 ? 0.9 : 1.4)}
-.param vd = 0 ck0 = 0 rl = 1T
+.include $ROOT/benches/parts.spice
+.include $ROOT/benches/blocks/cmp_frontend.spice
+.csparam vdd = vdd
+
+.param vcm = 0.9 vd = 0 ck0 = 0 rl = 1T
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 1
 
 * supply, comparator current through VCC
 VDD vdd 0 {vdd}
 VCC vdd vddc 0
 
-* CMP strobe through an inverter pair
-VCK ck 0 PULSE({ck0} {vdd} 5n 0.2n 0.2n 40n 400n)
-XI1P cmpb ck vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XI1N cmpb ck 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XI2P cmp cmpb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XI2N cmp cmpb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-
-* PB bias: nfet mirror sinking 2.5 uA
-IREF vdd nref 2.5u
-XMR0 nref nref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
-XMR1 pb nref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
+* CMP strobe through a driver
+VCK cks 0 PULSE({ck0} {vdd} 5n 0.2n 0.2n 40n 400n)
+RCK cks ckin 1k
+XDCK vdd 0 ckin cmp cmpb driver
 
 * inputs: source, noiseless 10 ohm, 0.6 pF MIM hold
 VINP sp 0 DC {vcm + vd/2} AC 1
@@ -50,22 +48,38 @@ RT4 t4s t4 1k
 RT5 t5s t5 1k
 
 * loads that hold the integration nodes near the start of evaluation
-RLP xdut.xp 0 {rl} noisy=0
-RLN xdut.xn 0 {rl} noisy=0
+RLP xp 0 {rl} noisy=0
+RLN xn 0 {rl} noisy=0
 
-XDUT vddc 0 inp inn cmp cmpb pb t0 t1 t2 t3 t4 t5 dec comparator
+* comparator and its trim arrays, PB from the front end's sink
+XDUT vddc 0 inp inn cmpb pb xp xn dec comparator
+XTRP vddc 0 xp t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_array
+XTRN vddc 0 xn tb0 tb1 tb2 tb3 tb4 tb5 td0 td1 td2 td3 td4 td5 trim_array
 CL dec 0 5f
 
 .control
 set num_threads=1
-* integration time from one strobe
-let vs = 0
+let vs = vdd
+let h = vdd/2
+let vcol = 0
 let tint = 0
 let tint_ns = 0
-save v(cmp) v(vdd) v(xdut.outp) v(xdut.outn) v(xdut.xp)
+
+* common mode from the front end
+save v(fecol) v(ferst)
+tran 0.1n 480n
+meas tran trstf when v(ferst)=$&h fall=1 from=400n
+let tcm = trstf + 25n
+meas tran colv find v(fecol) at=$&tcm
+let vcol = colv
+destroy $curplot
+echo "vcm_v = $&vcol"
+alterparam vcm = $&vcol
+
+* integration time from one strobe
+reset
+save v(cmp) v(xdut.outp) v(xdut.outn)
 tran 0.01n 40n
-let vs = v(vdd)[0]
-let h = 0.5*vs
 let ocm = (v(xdut.outp) + v(xdut.outn))/2
 meas tran tm trig v(cmp) val=$&h rise=1 targ ocm val=0.1 rise=1
 let tint = tm
@@ -78,12 +92,12 @@ alterparam ck0 = $&vs
 alterparam rl = 2k
 reset
 op
-let vxp = 1000*v(xdut.xp)
-let itail = 1e6*(v(xdut.xp) + v(xdut.xn))/2k
+let vxp = 1000*v(xp)
+let itail = 1e6*(v(xp) + v(xn))/2k
 echo "noise_bias_xp_mv = $&vxp"
 echo "noise_bias_tail_ua = $&itail"
 destroy $curplot
-noise v(xdut.xn, xdut.xp) vinp dec 40 1k 100g
+noise v(xn, xp) vinp dec 40 1k 100g
 setplot noise1
 let f = frequency
 let s = inoise_spectrum^2

@@ -1,26 +1,23 @@
 comparator threshold against trim code
 * Bisection of INP - INN at each code, one CMP strobe a step. The common
-* mode follows the corner: 0.35 V slow, 0.9 V tt, 1.4 V fast.
+* mode is COL's level 25 ns after a lit reset, from a front-end run at the
+* same corner.
 
-.param vcm = {vdd < 1.7 ? 0.35 : (vdd < 1.9 ? 0.9 : 1.4)}
-.param vd = 0
+.include $ROOT/benches/parts.spice
+.include $ROOT/benches/blocks/cmp_frontend.spice
+.csparam vdd = vdd
+
+.param vcm = 0.9 vd = 0
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 1
 
 * supply, comparator current through VCC
 VDD vdd 0 {vdd}
 VCC vdd vddc 0
 
-* CMP strobe through an inverter pair
-VCK ck 0 PULSE(0 {vdd} 5n 0.2n 0.2n 40n 400n)
-XI1P cmpb ck vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XI1N cmpb ck 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XI2P cmp cmpb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XI2N cmp cmpb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-
-* PB bias: nfet mirror sinking 2.5 uA
-IREF vdd nref 2.5u
-XMR0 nref nref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
-XMR1 pb nref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
+* CMP strobe through a driver
+VCK cks 0 PULSE(0 {vdd} 5n 0.2n 0.2n 40n 400n)
+RCK cks ckin 1k
+XDCK vdd 0 ckin cmp cmpb driver
 
 * inputs: source, 100 k, 0.6 pF MIM hold
 VINP sp 0 {vcm + vd/2}
@@ -44,12 +41,17 @@ RT3 t3s t3 1k
 RT4 t4s t4 1k
 RT5 t5s t5 1k
 
-XDUT vddc 0 inp inn cmp cmpb pb t0 t1 t2 t3 t4 t5 dec comparator
+* comparator and its trim arrays, PB from the front end's sink
+XDUT vddc 0 inp inn cmpb pb xp xn dec comparator
+XTRP vddc 0 xp t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_array
+XTRN vddc 0 xn tb0 tb1 tb2 tb3 tb4 tb5 td0 td1 td2 td3 td4 td5 trim_array
 CL dec 0 5f
 
 .control
 set num_threads=1
-save v(dec) v(vdd)
+let half = vdd/2
+let vcol = 0
+let tcm = 0
 let thr = vector(7)
 let k = 0
 let c = 0
@@ -65,7 +67,19 @@ let mid = 0
 let n = 0
 let t = 0
 let vdec = 0
-let vsup = 0
+
+* common mode from the front end
+save v(fecol) v(ferst)
+tran 0.1n 480n
+meas tran trstf when v(ferst)=$&half fall=1 from=400n
+let tcm = trstf + 25n
+meas tran colv find v(fecol) at=$&tcm
+let vcol = colv
+echo "vcm_v = $&vcol"
+destroy $curplot
+alterparam vcm = $&vcol
+
+save v(dec)
 foreach code 0 16 31 32 33 48 63
   * code bits
   let c = $code
@@ -91,8 +105,7 @@ foreach code 0 16 31 32 33 48 63
     reset
     tran 0.05n 44n
     let vdec = v(dec)[length(v(dec)) - 1]
-    let vsup = v(vdd)[0]
-    if vdec > 0.5*vsup
+    if vdec > half
       let hi = mid
     else
       let lo = mid

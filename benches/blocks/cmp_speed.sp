@@ -1,35 +1,40 @@
-comparator decision time, hold, kickback and power
-* Code 32. A bisection finds the threshold; then four strobes at 2.5 MHz with
-* the threshold -1, +1, -1, +1 mV. The common mode follows the corner:
-* 0.35 V slow, 0.9 V tt, 1.4 V fast.
+comparator decision time, hold, tail headroom, strobe history and power
+* The common mode is COL's level 25 ns after a lit reset, from a front-end
+* run at the same corner. The tail current at that common mode, with CMP
+* held high and the integration nodes loaded, is compared with its current
+* at a 0.3 V common mode. At code 32 a bisection finds the threshold, and
+* four strobes at 2.5 MHz with the threshold -1, +1, -1, +1 mV give the
+* decision time and the hold through each reset. At code 8, where a part
+* with a 20 mV offset is trimmed, four more bisections find the threshold
+* of a strobe that follows one 400 ns earlier with +200 mV, 0, -200 mV or
+* a common mode 400 mV lower on the inputs.
 
-.param vcm = {vdd < 1.7 ? 0.35 : (vdd < 1.9 ? 0.9 : 1.4)}
-.param vd = 0 od = 0 tck = 5n
+.include $ROOT/benches/parts.spice
+.include $ROOT/benches/blocks/cmp_frontend.spice
+.csparam vdd = vdd
+
+.param vcm = 0.9 vd = 0 od = 0 hist = 0 hcm = 0 tck = 5n tsw = 1u
+.param ck0 = 0 rl = 1T rs = 100k
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 1
 
 * supply, comparator current through VCC
 VDD vdd 0 {vdd}
 VCC vdd vddc 0
 
-* CMP strobe through an inverter pair
-VCK ck 0 PULSE(0 {vdd} {tck} 0.2n 0.2n 49.8n 400n)
-XI1P cmpb ck vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XI1N cmpb ck 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XI2P cmp cmpb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XI2N cmp cmpb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* CMP strobe through a driver
+VCK cks 0 PULSE({ck0} {vdd} {tck} 0.2n 0.2n 49.8n 400n)
+RCK cks ckin 1k
+XDCK vdd 0 ckin cmp cmpb driver
 
-* PB bias: nfet mirror sinking 2.5 uA
-IREF vdd nref 2.5u
-XMR0 nref nref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
-XMR1 pb nref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
-
-* inputs: source, 100 k, 0.6 pF MIM hold
-VINP sp 0 PWL(0 {vcm + vd/2 - od/2} 350n {vcm + vd/2 - od/2} 351n {vcm + vd/2 + od/2}
-+ 750n {vcm + vd/2 + od/2} 751n {vcm + vd/2 - od/2} 1150n {vcm + vd/2 - od/2} 1151n {vcm + vd/2 + od/2})
-VINN sn 0 PWL(0 {vcm - vd/2 + od/2} 350n {vcm - vd/2 + od/2} 351n {vcm - vd/2 - od/2}
-+ 750n {vcm - vd/2 - od/2} 751n {vcm - vd/2 + od/2} 1150n {vcm - vd/2 + od/2} 1151n {vcm - vd/2 - od/2})
-RINP sp inp 100k
-RINN sn inn 100k
+* inputs: level, strobe pattern, history, then source and 0.6 pF MIM hold
+VINP sp 0 {vcm + vd/2}
+VINN sn 0 {vcm - vd/2}
+VOP op sp PWL(0 {-od/2} 350n {-od/2} 351n {od/2} 750n {od/2} 751n {-od/2} 1150n {-od/2} 1151n {od/2})
+VON on sn PWL(0 {od/2} 350n {od/2} 351n {-od/2} 750n {-od/2} 751n {od/2} 1150n {od/2} 1151n {-od/2})
+VHP hp op PWL(0 {hcm + hist/2} {tsw} {hcm + hist/2} {tsw + 0.2n} 0)
+VHN hn on PWL(0 {hcm - hist/2} {tsw} {hcm - hist/2} {tsw + 0.2n} 0)
+RINP hp inp {rs}
+RINN hn inn {rs}
 XCHP inp 0 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1 MF=1
 XCHN inn 0 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1 MF=1
 
@@ -47,27 +52,79 @@ RT3 t3s t3 1k
 RT4 t4s t4 1k
 RT5 t5s t5 1k
 
-XDUT vddc 0 inp inn cmp cmpb pb t0 t1 t2 t3 t4 t5 dec comparator
+* comparator and its trim arrays, PB from the front end's sink
+XDUT vddc 0 inp inn cmpb pb xp xn dec comparator
+XTRP vddc 0 xp t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_array
+XTRN vddc 0 xn tb0 tb1 tb2 tb3 tb4 tb5 td0 td1 td2 td3 td4 td5 trim_array
 CL dec 0 5f
+
+* integration node loads for the tail current, open otherwise
+RLP xp 0 {rl}
+RLN xn 0 {rl}
 
 .control
 set num_threads=1
-save v(dec) v(vdd)
-let lo = -80m
-let hi = 80m
+let half = vdd/2
+let vcol = 0
+let itail = 0
+let ifull = 0
+let lo = 0
+let hi = 0
 let mid = 0
 let n = 0
+let k = 0
 let vdec = 0
-let vsup = 0
+let thr = 0
+let thr8 = 0
+let hthr = vector(4)
+
+* common mode from the front end
+save v(fecol) v(ferst)
+tran 0.1n 480n
+meas tran trstf when v(ferst)=$&half fall=1 from=400n
+let tcm = trstf + 25n
+meas tran colv find v(fecol) at=$&tcm
+let vcol = colv
+destroy $curplot
+let headroom = vdd - vcol
+echo "vcm_v = $&vcol"
+echo "headroom_v = $&headroom"
+alterparam vcm = $&vcol
+
+* tail current at the common mode and at 0.3 V, CMP high
+alterparam ck0 = $&vdd
+alterparam rl = 1k
+reset
+op
+let itail = (v(xp) + v(xn))/1k
+destroy $curplot
+alterparam vcm = 0.3
+reset
+op
+let ifull = (v(xp) + v(xn))/1k
+destroy $curplot
+let ratio = itail/ifull
+let itail_ua = 1e6*itail
+let ifull_ua = 1e6*ifull
+echo "tail_ua = $&itail_ua"
+echo "tail_full_ua = $&ifull_ua"
+echo "tail_ratio = $&ratio"
+alterparam vcm = $&vcol
+alterparam ck0 = 0
+alterparam rl = 1T
+
 * threshold at code 32, 14 strobes
+save v(dec)
+let lo = -80m
+let hi = 80m
+let n = 0
 while n < 14
   let mid = (lo + hi)/2
   alterparam vd = $&mid
   reset
   tran 0.05n 44n
   let vdec = v(dec)[length(v(dec)) - 1]
-  let vsup = v(vdd)[0]
-  if vdec > 0.5*vsup
+  if vdec > half
     let hi = mid
   else
     let lo = mid
@@ -84,12 +141,11 @@ alterparam vd = $&thr
 alterparam od = 1m
 alterparam tck = 300n
 reset
-save v(dec) v(vdd) v(cmp) v(inp) v(inn) i(vcc)
+save v(dec) v(cmp) v(inp) v(inn) i(vcc)
 tran 0.02n 1650n
-let h = 0.5*v(vdd)[0]
-meas tran t2 trig v(cmp) val=$&h rise=2 targ v(dec) val=$&h td=700n rise=1
-meas tran t3 trig v(cmp) val=$&h rise=3 targ v(dec) val=$&h td=1100n fall=1
-meas tran t4 trig v(cmp) val=$&h rise=4 targ v(dec) val=$&h td=1500n rise=1
+meas tran t2 trig v(cmp) val=$&half rise=2 targ v(dec) val=$&half td=700n rise=1
+meas tran t3 trig v(cmp) val=$&half rise=3 targ v(dec) val=$&half td=1100n fall=1
+meas tran t4 trig v(cmp) val=$&half rise=4 targ v(dec) val=$&half td=1500n rise=1
 let tdec = t2
 if t3 > tdec
   let tdec = t3
@@ -101,16 +157,12 @@ let tdec = 1e9*tdec
 echo "tdec_ns = $&tdec"
 
 * DEC after each strobe, and held through each reset
-meas tran d1min min v(dec) from=360n to=700n
 meas tran d1max max v(dec) from=360n to=700n
 meas tran d2min min v(dec) from=760n to=1100n
-meas tran d2max max v(dec) from=760n to=1100n
-meas tran d3min min v(dec) from=1160n to=1500n
 meas tran d3max max v(dec) from=1160n to=1500n
-let vs = v(vdd)[0]
-let ok1 = d1max lt 0.1*vs
-let ok2 = d2min gt 0.9*vs
-let ok3 = d3max lt 0.1*vs
+let ok1 = d1max lt 0.1*vdd
+let ok2 = d2min gt 0.9*vdd
+let ok3 = d3max lt 0.1*vdd
 let hold = ok1*ok2*ok3
 echo "dec_hold_ok = $&hold"
 
@@ -119,25 +171,98 @@ meas tran vp0 find v(inp) at=699n
 meas tran vn0 find v(inn) at=699n
 meas tran vpmax max v(inp) from=699n to=750n
 meas tran vpmin min v(inp) from=699n to=750n
-meas tran vnmax max v(inn) from=699n to=750n
-meas tran vnmin min v(inn) from=699n to=750n
 let kp = 1000*((vpmax - vp0) gt (vp0 - vpmin))*(vpmax - vp0) + 1000*((vpmax - vp0) le (vp0 - vpmin))*(vp0 - vpmin)
-let kn = 1000*((vnmax - vn0) gt (vn0 - vnmin))*(vnmax - vn0) + 1000*((vnmax - vn0) le (vn0 - vnmin))*(vn0 - vnmin)
 let vdiff = v(inp) - v(inn)
 meas tran dmax max vdiff from=699n to=750n
 meas tran dmin min vdiff from=699n to=750n
 let d0 = vp0 - vn0
 let kd = 1000*((dmax - d0) gt (d0 - dmin))*(dmax - d0) + 1000*((dmax - d0) le (d0 - dmin))*(d0 - dmin)
 echo "kick_inp_mv = $&kp"
-echo "kick_inn_mv = $&kn"
 echo "kick_diff_mv = $&kd"
 
 * power at 2.5 MHz strobing, and the bias alone
 meas tran iavg avg i(vcc) from=650n to=1050n
 meas tran ibias avg i(vcc) from=1200n to=1290n
-let pw = 1e6*iavg*vs
-let pb = 1e6*ibias*vs
+let pw = 1e6*iavg*vdd
+let pb = 1e6*ibias*vdd
 echo "power_uw = $&pw"
 echo "bias_power_uw = $&pb"
+destroy $curplot
+
+* threshold at code 8, 12 strobes
+alterparam od = 0
+alterparam tck = 5n
+alterparam b3 = 1
+alterparam b5 = 0
+save v(dec)
+let lo = -80m
+let hi = 80m
+let n = 0
+while n < 12
+  let mid = (lo + hi)/2
+  alterparam vd = $&mid
+  reset
+  tran 0.05n 44n
+  let vdec = v(dec)[length(v(dec)) - 1]
+  if vdec > half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy $curplot
+  let n = n + 1
+end
+let thr8 = (lo + hi)/2
+let thr8_mv = 1000*thr8
+echo "thr_c8_mv = $&thr8_mv"
+
+* strobe history at code 8: the inputs step to the test level 25 ns before
+* the second strobe; 0.2 ns steps give the threshold of 0.05 ns steps
+alterparam tsw = 380n
+alterparam rs = 1k
+let k = 0
+foreach case 1 2 3 4
+  alterparam hist = 0
+  alterparam hcm = 0
+  if $case = 1
+    alterparam hist = 200m
+  end
+  if $case = 3
+    alterparam hist = -200m
+  end
+  if $case = 4
+    alterparam hcm = -400m
+  end
+  let lo = thr8 - 1.5m
+  let hi = thr8 + 1.5m
+  let n = 0
+  while n < 7
+    let mid = (lo + hi)/2
+    alterparam vd = $&mid
+    reset
+    tran 0.2n 450n
+    let vdec = v(dec)[length(v(dec)) - 1]
+    if vdec > half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy $curplot
+    let n = n + 1
+  end
+  let hthr[k] = 1000*(lo + hi)/2
+  let k = k + 1
+end
+let hpos = hthr[0]
+let hzero = hthr[1]
+let hneg = hthr[2]
+let hlow = hthr[3]
+echo "thr_after_pos_mv = $&hpos"
+echo "thr_after_zero_mv = $&hzero"
+echo "thr_after_neg_mv = $&hneg"
+echo "thr_after_low_cm_mv = $&hlow"
+let dev = abs(hthr - hzero)
+let hist_mv = vecmax(dev)
+echo "history_mv = $&hist_mv"
 .endc
 .end

@@ -43,8 +43,8 @@ Xdsel vddd 0 sel_in sel selb driver
 Xdcond vddd 0 cond_in cond condb driver
 Xdinj vddd 0 inj_in inj injb driver
 Xdben vddd 0 ben_in ben benb driver
-Xds1 vddd 0 s1_in s1 s1b driver_delay
-Xds2 vddd 0 s2_in s2 s2b driver_delay
+Xds1 vddd 0 s1_in s1 s1b driver
+Xds2 vddd 0 s2_in s2 s2b driver
 
 * logic outputs, 0.2 ns edges through 1k
 Vrst rst_s 0 pwl(0 {vdd} 49.9n {vdd} 50.1n 0 349.9n 0 350.1n {vdd} 449.9n {vdd} 450.1n 0 749.9n 0 750.1n {vdd} 849.9n {vdd} 850.1n 0 1149.9n 0 1150.1n {vdd} 1249.9n {vdd} 1250.1n 0 1549.9n 0 1550.1n {vdd})

@@ -39,8 +39,8 @@ Xdsel vdd 0 sel_in sel selb driver
 Xdcond vdd 0 cond_in cond condb driver
 Xdinj vdd 0 inj_in inj injb driver
 Xdben vdd 0 ben_in ben benb driver
-Xds1 vdd 0 s1_in s1 s1b driver_delay
-Xds2 vdd 0 s2_in s2 s2b driver_delay
+Xds1 vdd 0 s1_in s1 s1b driver
+Xds2 vdd 0 s2_in s2 s2b driver
 
 * logic outputs: reset and S1 for 100 ns, S2 on throughout
 Vrst rst_s 0 pwl(0 {vdd} 99.9n {vdd} 100.1n 0)

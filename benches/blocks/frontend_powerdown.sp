@@ -41,8 +41,8 @@ Xdsel vddd 0 sel_in sel selb driver
 Xdcond vddd 0 cond_in cond condb driver
 Xdinj vddd 0 inj_in inj injb driver
 Xdben vddd 0 ben_in ben benb driver
-Xds1 vddd 0 s1_in s1 s1b driver_delay
-Xds2 vddd 0 s2_in s2 s2b driver_delay
+Xds1 vddd 0 s1_in s1 s1b driver
+Xds2 vddd 0 s2_in s2 s2b driver
 
 * logic outputs in power-down
 Vclr clr_in 0 {vdd}

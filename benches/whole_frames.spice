@@ -1,0 +1,220 @@
+* whole-circuit frames
+
+.include $ROOT/benches/parts.spice
+.include $ROOT/spice/cesint.spice
+.include $ROOT/spice/ctrl_cosim.spice
+
+* frame timing
+* EN rises at 1 us between clock edges; the first frame starts two gated
+* clock cycles plus one edge later, at 1.11 us
+.param tstart = 1110n
+.param frame = 400n
+.param vsp = 0.94
+.param vheld = 1.0
+.func tf(k) {tstart + k*frame - 45n}
+.func tr(k) {tstart + k*frame + 51n}
+.csparam tstart = tstart
+.csparam frame = frame
+.csparam vdd = vdd
+
+* supplies
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* clock and enable
+vclk clks 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
+rclk clks clk 100
+ven ens 0 pwl(0 0 1000n 0 1000.5n {vdd})
+ren ens en 100
+
+* set point and bias
+vvsp vsps 0 {vsp}
+rvsp vsps vsp 1k
+xbias vddb ibias 0 bias_mirror
+
+* photodiode
+* Current in uA: fixed frames, a dark frame, a 1.6 uA frame right after the
+* 50 uA one, two frames at the centre that the decision frames set, and a
+* staircase of 25 steps of 6.25 nA. The light comes on at 50 ns, once the
+* logic wrapper has left its power-on state; lit from t = 0, PD starts
+* forward biased and d_cosim stalls the transient.
+xpd pd 0 photodiode cpd={cpd}
+vabs iabs 0 pwl(0 0 50n 0 51n 2 1000n 2 1001n 0 {tf(8)} 0 {tf(8)+1n} 2.4 {tf(10)} 2.4 {tf(10)+1n} 1.6
++ {tf(12)} 1.6 {tf(12)+1n} 0 {tf(13)} 0 {tf(13)+1n} 50 {tf(14)} 50 {tf(14)+1n} 1.6 {tf(15)} 1.6 {tf(15)+1n} 0)
+vmask mask 0 pwl(0 0 {tf(15)} 0 {tf(15)+1n} 1)
+vcen cen 0 dc 2.0
+vlad lad 0 pwl(0 0
++ {tf(17)} 0 {tf(17)+1n} -0.075
++ {tf(18)} -0.075 {tf(18)+1n} -0.06875
++ {tf(19)} -0.06875 {tf(19)+1n} -0.0625
++ {tf(20)} -0.0625 {tf(20)+1n} -0.05625
++ {tf(21)} -0.05625 {tf(21)+1n} -0.05
++ {tf(22)} -0.05 {tf(22)+1n} -0.04375
++ {tf(23)} -0.04375 {tf(23)+1n} -0.0375
++ {tf(24)} -0.0375 {tf(24)+1n} -0.03125
++ {tf(25)} -0.03125 {tf(25)+1n} -0.025
++ {tf(26)} -0.025 {tf(26)+1n} -0.01875
++ {tf(27)} -0.01875 {tf(27)+1n} -0.0125
++ {tf(28)} -0.0125 {tf(28)+1n} -0.00625
++ {tf(29)} -0.00625 {tf(29)+1n} 0
++ {tf(30)} 0 {tf(30)+1n} 0.00625
++ {tf(31)} 0.00625 {tf(31)+1n} 0.0125
++ {tf(32)} 0.0125 {tf(32)+1n} 0.01875
++ {tf(33)} 0.01875 {tf(33)+1n} 0.025
++ {tf(34)} 0.025 {tf(34)+1n} 0.03125
++ {tf(35)} 0.03125 {tf(35)+1n} 0.0375
++ {tf(36)} 0.0375 {tf(36)+1n} 0.04375
++ {tf(37)} 0.04375 {tf(37)+1n} 0.05
++ {tf(38)} 0.05 {tf(38)+1n} 0.05625
++ {tf(39)} 0.05625 {tf(39)+1n} 0.0625
++ {tf(40)} 0.0625 {tf(40)+1n} 0.06875
++ {tf(41)} 0.06875 {tf(41)+1n} 0.075)
+biph pd 0 i = 1e-6*(v(iabs) + v(cen)*v(mask) + v(lad))
+
+* set-point charge
+* A second setpoint, driven from the same logic output, into a held node:
+* its charge a frame is the set point that the offset is measured against.
+xdq vdd 0 injl injq injbq driver
+xspq vdd 0 pdq vsp injbq setpoint
+vheld held 0 {vheld}
+vqsp held pdq 0
+
+* receiver and logic
+xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
++ trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
+xlog vdd 0 clk en dec rstl sell condl s1l s2l injl cmpl clrl benl ready above
++ trim0 trim1 trim2 trim3 trim4 trim5 ctrl_cosim
+
+* output loads
+cready ready 0 20f
+cabove above 0 20f
+
+.control
+set num_threads=1
+save v(en) v(ready) v(above) v(xdut.rst) v(xdut.s1) v(xdut.s2) v(xdut.xcore.a) v(xdut.xcore.b) i(vqsp)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+let half = vdd/2
+let tcentre = tstart + 12*frame + 300e-9
+let tend = tstart + 42*frame + 60e-9
+
+* decisions and centre of the staircase
+stop when time = $&tcentre
+tran 0.5n $&tend
+let k = 8
+let dh = 0
+let dl = 0
+while k < 12
+  let tp = tstart + k*frame + 290e-9
+  meas tran apost find v(xdut.xcore.a) at=$&tp
+  meas tran bpost find v(xdut.xcore.b) at=$&tp
+  if k < 10
+    let dh = dh + (apost - bpost)/2
+  else
+    let dl = dl + (apost - bpost)/2
+  end
+  let k = k + 1
+end
+let centre = 1.6 - 0.8*dl/(dh - dl)
+echo "centre_ua = $&centre"
+alter vcen dc = $&centre
+resume
+
+* start-up
+let ten = -1
+let tready = -1
+meas tran ten when v(en)=$&half rise=1
+meas tran tready when v(ready)=$&half rise=1
+if tready > ten
+  if ten > 0
+    let startup = (tready - ten)*1e6
+    echo "startup_us = $&startup"
+  end
+end
+
+* window and sampling delay, frame 8
+let t8 = tstart + 8*frame
+let trst = -1
+let ts1 = -1
+let ts2 = -1
+meas tran trst when v(xdut.rst)=$&half fall=1 from=$&t8
+meas tran ts1 when v(xdut.s1)=$&half fall=1 from=$&t8
+let t8b = t8 + 200e-9
+meas tran ts2 when v(xdut.s2)=$&half fall=1 from=$&t8b
+let window = 0
+if ts1 > trst
+  if trst > t8
+    let s1_delay = (ts1 - trst)*1e9
+    echo "s1_delay_ns = $&s1_delay"
+  end
+end
+if ts2 > ts1
+  if ts1 > t8
+    let window = (ts2 - ts1)*1e9
+  end
+end
+
+* set-point charge, frame 8
+let tqa = t8 + 80e-9
+let tqb = t8 + 250e-9
+meas tran qin integ i(vqsp) from=$&tqa to=$&tqb
+let qsp = -qin*1e12
+
+* trim code
+let tcode = tend - 5e-9
+meas tran vt0 find v(trim0) at=$&tcode
+meas tran vt1 find v(trim1) at=$&tcode
+meas tran vt2 find v(trim2) at=$&tcode
+meas tran vt3 find v(trim3) at=$&tcode
+meas tran vt4 find v(trim4) at=$&tcode
+meas tran vt5 find v(trim5) at=$&tcode
+let code = (vt0 gt half) + 2*(vt1 gt half) + 4*(vt2 gt half) + 8*(vt3 gt half) + 16*(vt4 gt half) + 32*(vt5 gt half)
+echo "trim_code = $&code"
+
+* frame table for the post script
+echo "qsp_pc $&qsp" > frames.txt
+if window > 0
+  echo "window_ns $&window" >> frames.txt
+end
+echo "frame kind iph_ua delta_v above" >> frames.txt
+let k = 0
+while k < 42
+  let tp = tstart + k*frame + 290e-9
+  let tq = tstart + (k+1)*frame + 30e-9
+  meas tran apost find v(xdut.xcore.a) at=$&tp
+  meas tran bpost find v(xdut.xcore.b) at=$&tp
+  meas tran vab find v(above) at=$&tq
+  let delta = apost - bpost
+  let iph = 0
+  set kind = warm
+  if k > 7
+    let iph = 2.4
+    set kind = decide_hi
+  end
+  if k > 9
+    let iph = 1.6
+    set kind = decide_lo
+  end
+  if k > 11
+    let iph = 0
+    set kind = dark
+  end
+  if k > 12
+    let iph = 50
+    set kind = overload
+  end
+  if k > 13
+    let iph = 1.6
+    set kind = recover_lo
+  end
+  if k > 14
+    let iph = centre
+    set kind = warm
+  end
+  if k > 16
+    let iph = centre + (k - 29)*0.00625
+    set kind = stair
+  end
+  echo "$&k $kind $&iph $&delta $&vab" >> frames.txt
+  let k = k + 1
+end
+.endc

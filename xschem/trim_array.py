@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Trim array schematic writer"""
+import sys
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "xschem/trim_array.sch"
+BITS = 6
+SERIES = 3
+UNIT_UM = 1.13
+
+KIT = "sky130_fd_pr/"
+JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'
+             'pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
+             'as="\'int((nf+2)/2) * W/nf * 0.29\'"\n'
+             'ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
+             'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'"\n'
+             'sa=0 sb=0 sd=0')
+lines = []
+labels = [0]
+
+
+def label(x, y, net, right):
+    labels[0] += 1
+    lines.append("C {devices/lab_pin.sym} %g %g 0 %d {name=l%d sig_type=std_logic lab=%s}"
+                 % (x, y, 1 if right else 0, labels[0], net))
+
+
+def wire(x1, y1, x2, y2, net):
+    lines.append("N %g %g %g %g {lab=%s}" % (x1, y1, x2, y2, net))
+
+
+def text(x, y, words, size=0.2):
+    lines.append("T {%s} %g %g 0 0 %g %g {}" % (words, x, y, size, size))
+
+
+def fet(name, model, x, y, drain, gate, source, body, width, length, mult=1):
+    """Place a kit MOSFET; pfets have the source on top, nfets the drain."""
+    lines.append("C {%s%s.sym} %g %g 0 0 {name=%s\nW=%g\nL=%g\nnf=1\nmult=%d\n%s\nmodel=%s\nspiceprefix=X\n}"
+                 % (KIT, model, x, y, name, width, length, mult, JUNCTIONS, model))
+    top, bottom = (source, drain) if model.startswith("pfet") else (drain, source)
+    if top:
+        label(x + 20, y - 30, top, True)
+    if bottom:
+        label(x + 20, y + 30, bottom, True)
+    label(x - 20, y, gate, False)
+    label(x + 20, y, body, True)
+
+
+def mim(name, x, y, copies):
+    lines.append("C {%scap_mim_m3_1.sym} %g %g 0 0 {name=%s model=cap_mim_m3_1 W=%g L=%g MF=%d spiceprefix=X}"
+                 % (KIT, x, y, name, UNIT_UM, UNIT_UM, copies))
+
+
+# title and notes
+text(-600, -900, "trim_array: 6-bit binary-weighted capacitive trim on one integration node", 0.5)
+text(-600, -840, "Written by xschem/trim_array.py; change the script and run it again.", 0.25)
+text(-600, -790, "Bit i grounds 2^i units on X while Di is low. Qi is the complement of Di; it drives this"
+     " array's switches and the inputs of the array on the other node.", 0.2)
+text(-600, -765, "In the core the XP array takes TRIM[5:0] and the XN array takes the XP array's Q, so code c"
+     " puts c units on XN and 63 - c on XP (offset binary).", 0.2)
+text(-600, -740, "The difference is 2c - 63 units: one code moves it by two units, and mid-scale code 32 leaves"
+     " one unit on XN, a fixed half step.", 0.2)
+text(-600, -715, "Unit: three %g um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit"
+     " selects it: 0.79 to 0.91 mV a code at the three corners." % UNIT_UM, 0.2)
+text(-600, -690, "The MIM, high at slow and low at fast, offsets part of the rise of I/gm with temperature."
+     " An off nfet bleeds each node between two MIMs to VSS.", 0.2)
+text(-600, -665, "Units are mult copies. They share one mismatch draw, so a mismatch run overstates the"
+     " high bits' error; the trim needs ratio, not matching.", 0.2)
+
+# ports
+ports = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "X")] + \
+        [("ipin", "D%d" % i) for i in range(BITS)] + [("opin", "Q%d" % i) for i in range(BITS)]
+for number, (kind, net) in enumerate(ports):
+    lines.append("C {devices/%s.sym} -560 %g 0 0 {name=p%d lab=%s}" % (kind, -560 + 30 * number, number + 1, net))
+
+# integration node bus
+for bit in range(BITS - 1):
+    wire(400 * bit, -300, 400 * (bit + 1), -300, "X")
+label(0, -300, "X", False)
+
+# one column a bit
+for bit in range(BITS):
+    x = 400 * bit
+    copies = 2 ** bit
+    text(x + 10, -360, "bit %d, %d unit%s" % (bit, copies, "" if copies == 1 else "s"), 0.25)
+
+    # series MIMs from X down to Y
+    chain = ["X"] + ["Z%d_%d" % (bit, k) for k in range(1, SERIES)] + ["Y%d" % bit]
+    top = -300
+    for k in range(SERIES):
+        y = -230 + 100 * k
+        mim("C%d_%d" % (k, bit), x, y, copies)
+        if k > 0:
+            wire(x, top, x, y - 50, chain[k])
+            wire(x, y - 50, x, y - 30, chain[k])
+            wire(x, y - 50, x + 100, y - 50, chain[k])
+            fet("MB%d_%d" % (k, bit), "nfet_01v8", x + 80, y - 20, None, "VSS", "VSS", "VSS", 0.42, 0.15, copies)
+        else:
+            wire(x, top, x, y - 30, chain[k])
+        top = y + 30
+    y_switch = -230 + 100 * SERIES + 40
+    wire(x, top, x, y_switch - 30, chain[-1])
+    wire(x, y_switch - 30, x + 20, y_switch - 30, chain[-1])
+    fet("MS%d" % bit, "nfet_01v8_lvt", x, y_switch, None, "Q%d" % bit, "VSS", "VSS", 0.42, 0.35, copies)
+
+    # bit driver, wider for the larger bits so that the gates hold during evaluation
+    width = 0.42 * max(1, copies // 2)
+    y_inv = y_switch + 200
+    fet("MPI%d" % bit, "pfet_01v8_hvt", x, y_inv, None, "D%d" % bit, "VDD", "VDD", round(2 * width, 2), 0.15)
+    fet("MNI%d" % bit, "nfet_01v8", x, y_inv + 100, None, "D%d" % bit, "VSS", "VSS", round(width, 2), 0.15)
+    wire(x + 20, y_inv + 30, x + 20, y_inv + 50, "Q%d" % bit)
+    wire(x + 20, y_inv + 50, x + 20, y_inv + 70, "Q%d" % bit)
+    label(x + 20, y_inv + 50, "Q%d" % bit, True)
+
+text(0, 620, "Bit drivers: hvt pfets keep the leakage low at fast.")
+
+head = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+with open(OUT, "w") as sch:
+    sch.write(head + "\n".join(lines) + "\n")
+print("wrote", OUT)
