@@ -62,7 +62,7 @@ doc/cesint_core.png: $(BUILD)/layout/cesint_core.gds scripts/layout_png.py
 
 # whole bench at typical
 sim: all
-	signoff sim signoff/cesint.toml whole --corner tt
+	signoff sim signoff/cesint.toml whole --corner tt --samples 0 -j 1
 
 # measurement tests, then every sign-off configuration
 test: all

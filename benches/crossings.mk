@@ -4,7 +4,7 @@ CROSSINGS := ss_hot,ff_cold_low_supply,ff_hot_low_supply,tt_high_passives,tt_low
 CROSSING_BENCHES := follower linearity core_offset comparator trim powerdown whole
 CROSSINGS_OUT := $(BUILD)/crossings
 CROSSINGS_SIM := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-  --samples 0 -j 3 --out $(CROSSINGS_OUT)
+  --samples 0 -j 6 --out $(CROSSINGS_OUT)
 
 .PHONY: crossings
 

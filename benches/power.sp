@@ -4,8 +4,8 @@ cesint active power
 .include $ROOT/spice/cesint.spice
 .include $ROOT/spice/ctrl_gates_wrap.spice
 
-* frame timing as in the whole bench
-.param tstart = 1110n
+* frame timing: EN rises at 200 ns, and the first frame starts 110 ns later
+.param tstart = 310n
 .param frame = 400n
 .csparam tstart = tstart
 .csparam frame = frame
@@ -21,7 +21,7 @@ vib ibiass ibias 0
 * clock, enable and set point
 vclk clks 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
 rclk clks clk 100
-ven ens 0 pwl(0 0 1000n 0 1000.5n {vdd})
+ven ens 0 pwl(0 0 200n 0 200.5n {vdd})
 ren ens en 100
 vvsp vsps 0 0.94
 rvsp vsps vsp 1k
@@ -41,7 +41,7 @@ cabove above 0 20f
 set num_threads=1
 save i(vdd) i(vib) v(ready)
 let tend = tstart + 10*frame
-tran 0.2n $&tend
+tran 0.5n $&tend
 * two normal frames after calibration
 let ta = tstart + 8*frame
 meas tran qvdd integ i(vdd) from=$&ta to=$&tend

@@ -38,12 +38,12 @@ xlogl vddl 0 clk en decl rstl sell condl s1l s2l injl cmpl clrl benl readyl abov
 .control
 set num_threads=1
 save i(vddd) i(vibd) i(vddl) i(vibl)
-tran 0.5n 2u
-* average over the second microsecond
-meas tran qd integ i(vddd) from=1u to=2u
-meas tran qbd integ i(vibd) from=1u to=2u
-meas tran ql integ i(vddl) from=1u to=2u
-meas tran qbl integ i(vibl) from=1u to=2u
+tran 0.5n 1.5u
+* average over the last microsecond
+meas tran qd integ i(vddd) from=0.5u to=1.5u
+meas tran qbd integ i(vibd) from=0.5u to=1.5u
+meas tran ql integ i(vddl) from=0.5u to=1.5u
+meas tran qbl integ i(vibl) from=0.5u to=1.5u
 let dark = (qbd - qd)/1u*1e6
 let lit = (qbl - ql)/1u*1e6
 let worst = dark

@@ -33,43 +33,36 @@ rvsp vsps vsp 1k
 xbias vddb ibias 0 bias_mirror
 
 * photodiode
-* Current in uA: fixed frames, a dark frame, a 1.6 uA frame right after the
-* 50 uA one, two frames at the centre that the decision frames set, and a
-* staircase of 25 steps of 6.25 nA. The light comes on at 50 ns, once the
-* logic wrapper has left its power-on state; lit from t = 0, PD starts
-* forward biased and d_cosim stalls the transient.
+* Current in uA: two frames at 2.4 and two at 1.6 uA, then a staircase of 16
+* steps about the centre that those frames set, each step 0.5 mV at the
+* sampled difference, then a dark frame, a 50 uA frame and a 1.6 uA frame
+* right after it. The light comes on at 50 ns, once the logic wrapper has
+* left its power-on state; lit from t = 0, PD starts forward biased and
+* d_cosim stalls the transient.
 xpd pd 0 photodiode cpd={cpd}
 vabs iabs 0 pwl(0 0 50n 0 51n 2 1000n 2 1001n 0 {tf(8)} 0 {tf(8)+1n} 2.4 {tf(10)} 2.4 {tf(10)+1n} 1.6
-+ {tf(12)} 1.6 {tf(12)+1n} 0 {tf(13)} 0 {tf(13)+1n} 50 {tf(14)} 50 {tf(14)+1n} 1.6 {tf(15)} 1.6 {tf(15)+1n} 0)
-vmask mask 0 pwl(0 0 {tf(15)} 0 {tf(15)+1n} 1)
++ {tf(12)} 1.6 {tf(12)+1n} 0 {tf(29)} 0 {tf(29)+1n} 50 {tf(30)} 50 {tf(30)+1n} 1.6 {tf(31)} 1.6 {tf(31)+1n} 0)
+vmask mask 0 pwl(0 0 {tf(12)} 0 {tf(12)+1n} 1 {tf(28)} 1 {tf(28)+1n} 0)
 vcen cen 0 dc 2.0
+vstep step 0 dc 0.00625
 vlad lad 0 pwl(0 0
-+ {tf(17)} 0 {tf(17)+1n} -0.075
-+ {tf(18)} -0.075 {tf(18)+1n} -0.06875
-+ {tf(19)} -0.06875 {tf(19)+1n} -0.0625
-+ {tf(20)} -0.0625 {tf(20)+1n} -0.05625
-+ {tf(21)} -0.05625 {tf(21)+1n} -0.05
-+ {tf(22)} -0.05 {tf(22)+1n} -0.04375
-+ {tf(23)} -0.04375 {tf(23)+1n} -0.0375
-+ {tf(24)} -0.0375 {tf(24)+1n} -0.03125
-+ {tf(25)} -0.03125 {tf(25)+1n} -0.025
-+ {tf(26)} -0.025 {tf(26)+1n} -0.01875
-+ {tf(27)} -0.01875 {tf(27)+1n} -0.0125
-+ {tf(28)} -0.0125 {tf(28)+1n} -0.00625
-+ {tf(29)} -0.00625 {tf(29)+1n} 0
-+ {tf(30)} 0 {tf(30)+1n} 0.00625
-+ {tf(31)} 0.00625 {tf(31)+1n} 0.0125
-+ {tf(32)} 0.0125 {tf(32)+1n} 0.01875
-+ {tf(33)} 0.01875 {tf(33)+1n} 0.025
-+ {tf(34)} 0.025 {tf(34)+1n} 0.03125
-+ {tf(35)} 0.03125 {tf(35)+1n} 0.0375
-+ {tf(36)} 0.0375 {tf(36)+1n} 0.04375
-+ {tf(37)} 0.04375 {tf(37)+1n} 0.05
-+ {tf(38)} 0.05 {tf(38)+1n} 0.05625
-+ {tf(39)} 0.05625 {tf(39)+1n} 0.0625
-+ {tf(40)} 0.0625 {tf(40)+1n} 0.06875
-+ {tf(41)} 0.06875 {tf(41)+1n} 0.075)
-biph pd 0 i = 1e-6*(v(iabs) + v(cen)*v(mask) + v(lad))
++ {tf(12)} 0 {tf(12)+1n} -7.5
++ {tf(13)} -7.5 {tf(13)+1n} -6.5
++ {tf(14)} -6.5 {tf(14)+1n} -5.5
++ {tf(15)} -5.5 {tf(15)+1n} -4.5
++ {tf(16)} -4.5 {tf(16)+1n} -3.5
++ {tf(17)} -3.5 {tf(17)+1n} -2.5
++ {tf(18)} -2.5 {tf(18)+1n} -1.5
++ {tf(19)} -1.5 {tf(19)+1n} -0.5
++ {tf(20)} -0.5 {tf(20)+1n} 0.5
++ {tf(21)} 0.5 {tf(21)+1n} 1.5
++ {tf(22)} 1.5 {tf(22)+1n} 2.5
++ {tf(23)} 2.5 {tf(23)+1n} 3.5
++ {tf(24)} 3.5 {tf(24)+1n} 4.5
++ {tf(25)} 4.5 {tf(25)+1n} 5.5
++ {tf(26)} 5.5 {tf(26)+1n} 6.5
++ {tf(27)} 6.5 {tf(27)+1n} 7.5)
+biph pd 0 i = 1e-6*(v(iabs) + v(mask)*(v(cen) + v(step)*v(lad)))
 
 * set-point charge
 * A second setpoint, driven from the same logic output, into a held node:
@@ -94,10 +87,10 @@ set num_threads=1
 save v(en) v(ready) v(above) v(xdut.rst) v(xdut.s1) v(xdut.s2) v(xdut.xcore.a) v(xdut.xcore.b) i(vqsp)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 let half = vdd/2
-let tcentre = tstart + 12*frame + 300e-9
-let tend = tstart + 42*frame + 60e-9
+let tcentre = tstart + 11*frame + 300e-9
+let tend = tstart + 31*frame + 60e-9
 
-* decisions and centre of the staircase
+* decisions, centre and step of the staircase
 stop when time = $&tcentre
 tran 0.5n $&tend
 let k = 8
@@ -115,8 +108,11 @@ while k < 12
   let k = k + 1
 end
 let centre = 1.6 - 0.8*dl/(dh - dl)
+let stepua = 0.5e-3*0.8/(dh - dl)
 echo "centre_ua = $&centre"
+echo "stair_step_ua = $&stepua"
 alter vcen dc = $&centre
+alter vstep dc = $&stepua
 resume
 
 * start-up
@@ -177,7 +173,7 @@ if window > 0
 end
 echo "frame kind iph_ua delta_v above" >> frames.txt
 let k = 0
-while k < 42
+while k < 31
   let tp = tstart + k*frame + 290e-9
   let tq = tstart + (k+1)*frame + 30e-9
   meas tran apost find v(xdut.xcore.a) at=$&tp
@@ -195,24 +191,20 @@ while k < 42
     set kind = decide_lo
   end
   if k > 11
+    let iph = centre + (k - 19.5)*stepua
+    set kind = stair
+  end
+  if k > 27
     let iph = 0
     set kind = dark
   end
-  if k > 12
+  if k > 28
     let iph = 50
     set kind = overload
   end
-  if k > 13
+  if k > 29
     let iph = 1.6
     set kind = recover_lo
-  end
-  if k > 14
-    let iph = centre
-    set kind = warm
-  end
-  if k > 16
-    let iph = centre + (k - 29)*0.00625
-    set kind = stair
   end
   echo "$&k $kind $&iph $&delta $&vab" >> frames.txt
   let k = k + 1

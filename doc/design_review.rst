@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had only the
 specification and the plan. Rows 1 to 11 come from that reading, rows 12 to
 24 from reading the first cut at its netlists, benches and waveforms, and
-rows 25 to 31 from the reading that led to revision 2, in which the set-point
-charge moved onto the integrating node. Each row is a failing case that was
+rows 25 to 31 from the reading that led to revision 2, in which the
+set-point charge moved onto the integrating node, and rows 32 and 33 from
+its runs. Each row is a failing case that was
 worked through, the change it caused, and the bench or test that now covers
 it. Severity follows the effect on a binding row: high breaks one outright,
 medium breaks one at a corner or in some wake-ups, low is a wrong formula or
@@ -153,14 +154,15 @@ note. Where revision 2 replaced a fix, the row says so.
        corner and the parasitics rather than a ratio. By hand it falls to
        about 0.6 mV at fast and with low passives at typical, giving a range
        under +/-22 mV, and extraction may cut it by a further 40%.
-     - Not fixed. The unit is now 1.13 um a side: 0.79 to 0.91 mV a code and
-       +/-25 to 29 mV at the three corners (schematic). At the crossings the
-       step runs from 0.63 mV (low passives) to 1.14 mV (high passives), and
-       the range falls to 20.0 mV at ff 1.62 V -40 C and 20.1 mV at typical
-       transistors with low passives. A ratio-based unit is the candidate
-       fix; the miss is on signoff/pending.
-     - trim rows at every corner; make crossings; pending
-       trim_range_crossings
+     - Not fixed by a ratio. The unit is 1.13 um a side. With the leaves
+       free of estimated wire loads, the trim bench (comparator and trim
+       arrays from their schematics) reads 1.08 to 1.10 mV a code and
+       +/-34 to 35 mV at the three corners, and at the crossings 0.82 mV a
+       code and +/-26.0 mV with low passives up to 1.39 mV and +/-44.9 mV
+       with high passives (make crossings). The extracted core adds about
+       95 fF of wiring on XP and XN, which no trim bench sees; its mismatch
+       run trims codes 23 to 51 and lands within 1.76 mV.
+     - trim rows at every corner; make crossings; offset_calibrated_mismatch
    * - 17
      - medium
      - The matched S1 and S2 delay is shortest at fast (about 9 ns) where the
@@ -208,9 +210,9 @@ note. Where revision 2 replaced a fix, the row says so.
      - At the crossing of ff, 1.62 V and -40 C with low passives, the trim
        step scales to about 0.54 mV by hand, a range of +/-17 mV, under the
        +/-22 mV budget; at 85 C with high passives it is about 1.5 mV.
-     - Confirmed by the crossings run: 0.63 mV a code and +/-20.0 mV there.
-       See row 16.
-     - make crossings; pending trim_range_crossings
+     - The schematic crossings run gives 0.82 mV a code and +/-26.0 mV
+       there; see row 16.
+     - make crossings
    * - 23
      - medium
      - After the 50 uA frame B holds near 0 V, so when S2 closes in the next
@@ -316,7 +318,19 @@ note. Where revision 2 replaced a fix, the row says so.
        calibration and decision strobes alike, so the search still
        truncates: the residual lies between 0 and 1 step, one-sided, and
        the mismatch runs show a mean offset near -1 mV.
-     - Not fixed. A half unit switched by INJB, present only in calibration
-       strobes, would make the search round; it changes the trim array, the
-       layout and the model, and is on signoff/pending.
-     - offset_calibrated_mismatch; pending trim_rounding
+     - Not fixed. No figure misses it: the worst offset of the mismatch run
+       is 1.76 mV against 3 mV. A half unit switched by INJB, present only
+       in calibration strobes, would make the search round; it changes the
+       trim array, the layout and the model, and the README lists it as a
+       known limitation.
+     - offset_calibrated_mismatch
+   * - 33
+     - medium
+     - On the extracted core A and B, routed as a pair of m3 lines 0.6 um
+       apart, coupled by 4.1 fF. The 1.2 V step of B when S2 closes after a
+       50 uA frame moved the held A by 10 to 12 mV, and the 1.6 uA frame
+       after the overload was decided above the set point at fast.
+     - A VSS shield on the axis between A and B, which sit 0.8 um from it;
+       the coupling is 1.3 fF and the frame reads 6.6 mV below the set point
+       at fast. Row 23 had put this path at 3 to 4 mV through the pair alone.
+     - whole: recovery_errors at every corner, extracted core

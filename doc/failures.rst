@@ -210,3 +210,12 @@ Trim strips shorted to the ring
 Estimated loads in the LVS netlist
    The leaves' estimated wire loads are ideal capacitors, which LVS refuses.
    They are gone from the leaves now that extraction gives the wiring.
+
+A and B coupled side by side
+   A and B ran down to the input quad as a pair of m3 lines 0.6 um apart,
+   which extracted as 4.1 fF between them. After the 50 uA frame B holds
+   near 0 V, and when S2 closed in the next frame its 1.2 V step kicked the
+   held A up by 10 to 12 mV, so the 1.6 uA frame after the overload read
+   above the set point at fast (CI run, extracted core). A VSS line on the
+   axis now runs between A and B, 0.8 um from each, and the coupling is
+   1.3 fF; the same frame reads 6.6 mV below the set point at fast.

@@ -342,6 +342,7 @@ proc sink {} {
 # to the comparator as a pair either side of it
 set ::axis 129.0
 set ::pair 36.0  ;# where the comparator's quad takes A and B on
+set ::abx 0.8    ;# A and B either side of the VSS shield on the axis
 
 proc sampler {} {
     global nlvt plvt
@@ -366,7 +367,7 @@ proc sampler {} {
         set k2 [expr {$s < 0 ? 0 : 1}]
         via1 [sd $t1 $k1] 44.6
         via1 [sd $t2 $k2] 44.6
-        set xp [expr {$c + $s * 0.5}]
+        set xp [expr {$c + $s * $::abx}]
         hwire m2 44.6 [sd $t1 $k1] $xp
         set xu [expr {$c + $s * 3.65}]
         via2 $xu 44.6
@@ -517,8 +518,8 @@ proc cmp_pair {y1 y2} {
     set ya [expr {$y1 + 2.4}]
     set ga [gate xcmp.MIPa t $ya]
     set gb [gate xcmp.MINa t $ya]
-    set xa [expr {$c - 0.5}]
-    set xb [expr {$c + 0.5}]
+    set xa [expr {$c - $::abx}]
+    set xb [expr {$c + $::abx}]
     hwire m2 $ya $ga $xa
     hwire m2 $ya $xb $gb
     via2 $xa $ya
@@ -533,6 +534,11 @@ proc cmp_pair {y1 y2} {
     via2 $xb $ygb
     vwire m3 $xa $yga $::pair 0.4
     vwire m3 $xb $ygb $::pair 0.4
+
+    # VSS shield between A and B, up to the sampler's VSS rail; without it
+    # B's step when S2 closes kicks the held A through 4 fF
+    vwire m3 $c $ygb 42.6 0.3
+    via2 $c 42.6
 
     # XP and XN crossed below the quad
     set ::cmp(xp) [expr {$y2 - 3.6}]

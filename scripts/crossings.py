@@ -15,6 +15,8 @@ FIGURE = re.compile(rf"^(\w+)=({NUMBER})$")
 RANGE = re.compile(rf"^(\w+)=({NUMBER})\.\.({NUMBER})$")
 SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
 SEE = re.compile(r"; see \S+$")
+MORE = re.compile(rf"^(\w+)=({NUMBER}) and \d+ more$")
+PRINTED = re.compile(rf"^(\w+) = ({NUMBER})$")
 
 
 class CrossingError(Exception):
@@ -42,23 +44,45 @@ def read_corners(path, names):
 
 
 def parse_figures(text):
-    """Figures of one summary line, or None when it gives a reason in place of figures"""
+    """Figures of one summary line and whether it was cut short, or None when it gives a reason"""
     pieces = text.split(", ")
-    if not (FIGURE.match(pieces[0]) or RANGE.match(pieces[0])):
+    if not (FIGURE.match(pieces[0]) or RANGE.match(pieces[0]) or MORE.match(pieces[0])):
         return None
     figures = {}
-    for piece in pieces:
-        match = FIGURE.match(piece)
+    cut = False
+    for n, piece in enumerate(pieces):
+        match = FIGURE.match(piece) or (MORE.match(piece) if n == len(pieces) - 1 else None)
         if match:
             figures[match.group(1)] = match.group(2)
+            cut = cut or piece.endswith(" more")
         elif not RANGE.match(piece):
             raise CrossingError(f"'{piece}' is not a figure in: {text}")
         # a range was printed more than once in the run: a loop value, not a figure
-    return figures
+    return figures, cut
 
 
-def read_log(text, benches, corners):
-    """Figures or the reason it did not finish, for each bench and corner; the row verdicts"""
+def read_run(runs, bench, corner):
+    """Figures that a run printed once, from its own log"""
+    path = os.path.join(runs, bench, corner, "run.log")
+    if not os.path.isfile(path):
+        raise CrossingError(f"the summary of {bench} at {corner} is cut short and {path} is missing")
+    counts = {}
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = PRINTED.match(line.strip())
+            if match:
+                counts[match.group(1)] = counts.get(match.group(1), 0) + 1
+                figures[match.group(1)] = match.group(2)
+    return {name: value for name, value in figures.items() if counts[name] == 1}
+
+
+def read_log(text, benches, corners, runs=None):
+    """Figures or the reason it did not finish, for each bench and corner; the row verdicts
+
+    signoff sim cuts a long summary short ("and 4 more"); the rest is then
+    read from that run's log under runs.
+    """
     results = {}
     rows = []
     for line in text.splitlines():
@@ -71,8 +95,14 @@ def read_log(text, benches, corners):
         key = (match.group(1), match.group(2))
         if key in results:
             raise CrossingError(f"two results for {key[0]} at {key[1]}")
-        figures = parse_figures(match.group(3))
-        if figures is not None:
+        parsed = parse_figures(match.group(3))
+        if parsed is not None:
+            figures, cut = parsed
+            if cut:
+                if runs is None:
+                    raise CrossingError(f"the summary of {key[0]} at {key[1]} is cut short and no run folder is given")
+                print(f"{key[0]} at {key[1]}: summary cut short, reading its run log", file=sys.stderr)
+                figures = {**read_run(runs, *key), **figures}
             results[key] = {"figures": figures}
         else:
             results[key] = {"reason": SEE.sub("", match.group(3)).strip() or "no figures"}
@@ -97,7 +127,9 @@ def whole_trip(runs, corner, vdd):
 def build_table(corners, benches, results, rows, trips, command):
     """Markdown: corners, figures by bench, runs that did not finish, row verdicts"""
     names = list(corners)
-    lines = ["# cesint at the crossings", "", f"Schematic, from `{command}`.", ""]
+    lines = ["# cesint at the crossings", "",
+             f"From `{command}`. Decks that include cesint_core run its extracted layout;",
+             "the comparator and trim benches run their leaves' schematics.", ""]
     lines += ["| Crossing | Process | VDD (V) | Temperature (C) | Passives |", "|---|---|---|---|---|"]
     for name, corner in corners.items():
         passives = corner.get("res", "typical")
@@ -165,7 +197,7 @@ def main(argv=None):
         if not os.path.isfile(args.log):
             raise CrossingError(f"no log at {args.log}")
         with open(args.log) as handle:
-            results, rows = read_log(handle.read(), benches, corner_names)
+            results, rows = read_log(handle.read(), benches, corner_names, args.runs)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

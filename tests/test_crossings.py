@@ -113,3 +113,22 @@ def test_missing_log_fails(tmp_path):
     status, text = run(tmp_path, log="missing.log")
     assert status == 1
     assert text is None
+
+
+def test_cut_summary_reads_the_run_log():
+    with open(os.path.join(CASES, "sim_cut.log")) as handle:
+        results, _ = crossings.read_log(handle.read(), ["trim"], ["hot", "cold"], RUNS)
+    hot = results[("trim", "hot")]["figures"]
+    assert hot["range_neg_mv"] == "26.079" and hot["step_mid_mv"] == "0.825"
+    assert hot["thr_c0_mv"] == "-26.08"
+    assert "thr_mv" not in hot
+    assert results[("trim", "cold")]["figures"] == {"vcm_v": "0.79", "range_neg_mv": "26.0"}
+
+
+def test_cut_summary_without_its_run_log_fails():
+    with open(os.path.join(CASES, "sim_cut.log")) as handle:
+        text = handle.read().replace("trim hot", "trim warm")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_log(text, ["trim"], ["warm", "cold"], RUNS)
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_log(text, ["trim"], ["warm", "cold"])
