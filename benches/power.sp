@@ -41,7 +41,8 @@ cabove above 0 20f
 set num_threads=1
 save i(vdd) i(vib) v(ready)
 let tend = tstart + 10*frame
-tran 0.5n $&tend
+* steps up to 2 ns between the clock edges
+tran 0.5n $&tend 0 2n
 * two normal frames after calibration
 let ta = tstart + 8*frame
 meas tran qvdd integ i(vdd) from=$&ta to=$&tend

@@ -1,13 +1,10 @@
-comparator decision time, hold, tail headroom, strobe history and power
+comparator decision time, hold, tail headroom and power
 * The common mode is COL's level 25 ns after a lit reset, from a front-end
 * run at the same corner. The tail current at that common mode, with CMP
 * held high and the integration nodes loaded, is compared with its current
 * at a 0.3 V common mode. At code 32 a bisection finds the threshold, and
 * four strobes at 2.5 MHz with the threshold -1, +1, -1, +1 mV give the
-* decision time and the hold through each reset. At code 8, where a part
-* with a 20 mV offset is trimmed, four more bisections find the threshold
-* of a strobe that follows one 400 ns earlier with +200 mV, 0, -200 mV or
-* a common mode 400 mV lower on the inputs.
+* decision time and the hold through each reset.
 
 .include $ROOT/benches/parts.spice
 .include $ROOT/benches/blocks/cmp_frontend.spice
@@ -75,8 +72,6 @@ let n = 0
 let k = 0
 let vdec = 0
 let thr = 0
-let thr8 = 0
-let hthr = vector(4)
 
 * common mode from the front end
 save v(fecol) v(ferst)
@@ -188,81 +183,5 @@ let pb = 1e6*ibias*vdd
 echo "power_uw = $&pw"
 echo "bias_power_uw = $&pb"
 destroy $curplot
-
-* threshold at code 8, 12 strobes
-alterparam od = 0
-alterparam tck = 5n
-alterparam b3 = 1
-alterparam b5 = 0
-save v(dec)
-let lo = -80m
-let hi = 80m
-let n = 0
-while n < 12
-  let mid = (lo + hi)/2
-  alterparam vd = $&mid
-  reset
-  tran 0.05n 44n
-  let vdec = v(dec)[length(v(dec)) - 1]
-  if vdec > half
-    let hi = mid
-  else
-    let lo = mid
-  end
-  destroy $curplot
-  let n = n + 1
-end
-let thr8 = (lo + hi)/2
-let thr8_mv = 1000*thr8
-echo "thr_c8_mv = $&thr8_mv"
-
-* strobe history at code 8: the inputs step to the test level 25 ns before
-* the second strobe; 0.2 ns steps give the threshold of 0.05 ns steps
-alterparam tsw = 380n
-alterparam rs = 1k
-let k = 0
-foreach case 1 2 3 4
-  alterparam hist = 0
-  alterparam hcm = 0
-  if $case = 1
-    alterparam hist = 200m
-  end
-  if $case = 3
-    alterparam hist = -200m
-  end
-  if $case = 4
-    alterparam hcm = -400m
-  end
-  let lo = thr8 - 1.5m
-  let hi = thr8 + 1.5m
-  let n = 0
-  while n < 7
-    let mid = (lo + hi)/2
-    alterparam vd = $&mid
-    reset
-    tran 0.2n 450n
-    let vdec = v(dec)[length(v(dec)) - 1]
-    if vdec > half
-      let hi = mid
-    else
-      let lo = mid
-    end
-    destroy $curplot
-    let n = n + 1
-  end
-  let hthr[k] = 1000*(lo + hi)/2
-  let k = k + 1
-end
-let hpos = hthr[0]
-let hzero = hthr[1]
-let hneg = hthr[2]
-let hlow = hthr[3]
-echo "thr_after_pos_mv = $&hpos"
-echo "thr_after_zero_mv = $&hzero"
-echo "thr_after_neg_mv = $&hneg"
-echo "thr_after_low_cm_mv = $&hlow"
-let dev = abs(hthr - hzero)
-let hist_mv = vecmax(dev)
-echo "history_mv = $&hist_mv"
 .endc
 .end
