@@ -46,39 +46,16 @@ rt3 los trim3 100
 rt4 los trim4 100
 
 * photodiode
-* 2.4 and 1.6 uA set the centre, then three frames at the centre and a
-* staircase of 25 nA (2 mV at the sampled difference) over +/-24 mV
+* 2.4 and 1.6 uA set the centre, then three frames at the centre and seven
+* that bisect the trip from +/-24 mV at the sampled difference down to
+* 0.375 mV
 xpd pd 0 photodiode
 vabs iabs 0 pwl(0 2 {tf(1)} 2 {tf(1)+1n} 2.4 {tf(2)} 2.4 {tf(2)+1n} 1.6 {tf(3)} 1.6 {tf(3)+1n} 0)
 vmask mask 0 pwl(0 0 {tf(3)} 0 {tf(3)+1n} 1)
 vcen cen 0 dc 2.0
-vlad lad 0 pwl(0 0
-+ {tf(6)} 0 {tf(6)+1n} -0.3
-+ {tf(7)} -0.3 {tf(7)+1n} -0.275
-+ {tf(8)} -0.275 {tf(8)+1n} -0.25
-+ {tf(9)} -0.25 {tf(9)+1n} -0.225
-+ {tf(10)} -0.225 {tf(10)+1n} -0.2
-+ {tf(11)} -0.2 {tf(11)+1n} -0.175
-+ {tf(12)} -0.175 {tf(12)+1n} -0.15
-+ {tf(13)} -0.15 {tf(13)+1n} -0.125
-+ {tf(14)} -0.125 {tf(14)+1n} -0.1
-+ {tf(15)} -0.1 {tf(15)+1n} -0.075
-+ {tf(16)} -0.075 {tf(16)+1n} -0.05
-+ {tf(17)} -0.05 {tf(17)+1n} -0.025
-+ {tf(18)} -0.025 {tf(18)+1n} 0
-+ {tf(19)} 0 {tf(19)+1n} 0.025
-+ {tf(20)} 0.025 {tf(20)+1n} 0.05
-+ {tf(21)} 0.05 {tf(21)+1n} 0.075
-+ {tf(22)} 0.075 {tf(22)+1n} 0.1
-+ {tf(23)} 0.1 {tf(23)+1n} 0.125
-+ {tf(24)} 0.125 {tf(24)+1n} 0.15
-+ {tf(25)} 0.15 {tf(25)+1n} 0.175
-+ {tf(26)} 0.175 {tf(26)+1n} 0.2
-+ {tf(27)} 0.2 {tf(27)+1n} 0.225
-+ {tf(28)} 0.225 {tf(28)+1n} 0.25
-+ {tf(29)} 0.25 {tf(29)+1n} 0.275
-+ {tf(30)} 0.275 {tf(30)+1n} 0.3)
-biph pd 0 i = 1e-6*(v(iabs) + v(cen)*v(mask) + v(lad))
+vstep step 0 dc 0.00625
+vlev lev 0 dc 0
+biph pd 0 i = 1e-6*(v(iabs) + v(mask)*(v(cen) + v(step)*v(lev)))
 
 * set-point charge on a held node
 xdq vdd 0 injl injq injbq driver
@@ -95,7 +72,7 @@ set num_threads=1
 save v(dec) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s1) v(xdut.s2) i(vqsp)
 let half = vdd/2
 let tcentre = 2*frame + 300e-9
-let tend = 31*frame
+let tend = 13*frame
 
 * centre of the staircase
 stop when time = $&tcentre
@@ -115,6 +92,30 @@ end
 let centre = 1.6 - 0.8*dl/(dh - dl)
 echo "centre_ua = $&centre"
 alter vcen dc = $&centre
+let stepua = 0.5e-3*0.8/(dh - dl)
+alter vstep dc = $&stepua
+
+* bisection of the trip, frames 6 to 12, in steps of 0.5 mV: DEC is read
+* 345 ns into a frame, before the light changes for the next one
+let lo = -48
+let hi = 48
+let levs = vector(7)
+let j = 0
+while j < 7
+  let lv = (lo + hi)/2
+  let levs[j] = lv
+  alter vlev dc = $&lv
+  let ts = (6 + j)*frame + 345e-9
+  stop when time = $&ts
+  resume
+  let dj = v(dec)[length(v(dec)) - 1]
+  if dj > half
+    let hi = lv
+  else
+    let lo = lv
+  end
+  let j = j + 1
+end
 resume
 
 * window and set-point charge, frame 1
@@ -138,7 +139,7 @@ if window > 0
 end
 echo "frame kind iph_ua delta_v above" >> frames.txt
 let k = 1
-while k < 31
+while k < 13
   let tp = k*frame + 290e-9
   let tq = k*frame + 360e-9
   meas tran apost find v(xdut.xcore.a) at=$&tp
@@ -157,8 +158,8 @@ while k < 31
     end
   end
   if k > 5
-    let iph = centre + (k - 18)*0.025
-    echo "$&k stair $&iph $&delta $&vdec" >> frames.txt
+    let iph = centre + levs[k - 6]*stepua
+    echo "$&k search $&iph $&delta $&vdec" >> frames.txt
   end
   let k = k + 1
 end

@@ -33,36 +33,20 @@ rvsp vsps vsp 1k
 xbias vddb ibias 0 bias_mirror
 
 * photodiode
-* Current in uA: two frames at 2.4 and two at 1.6 uA, then a staircase of 16
-* steps about the centre that those frames set, each step 0.5 mV at the
-* sampled difference, then a dark frame, a 50 uA frame and a 1.6 uA frame
-* right after it. The light comes on at 50 ns, once the logic wrapper has
-* left its power-on state; lit from t = 0, PD starts forward biased and
-* d_cosim stalls the transient.
+* Current in uA: two frames at 2.4 and two at 1.6 uA, then five frames that
+* bisect the trip about the centre that those frames set, from +/-4 mV at the
+* sampled difference down to 0.25 mV, then a dark frame, a 50 uA frame and a
+* 1.6 uA frame right after it. The light comes on at 50 ns, once the logic
+* wrapper has left its power-on state; lit from t = 0, PD starts forward
+* biased and d_cosim stalls the transient.
 xpd pd 0 photodiode cpd={cpd}
 vabs iabs 0 pwl(0 0 50n 0 51n 2 1000n 2 1001n 0 {tf(8)} 0 {tf(8)+1n} 2.4 {tf(10)} 2.4 {tf(10)+1n} 1.6
-+ {tf(12)} 1.6 {tf(12)+1n} 0 {tf(29)} 0 {tf(29)+1n} 50 {tf(30)} 50 {tf(30)+1n} 1.6 {tf(31)} 1.6 {tf(31)+1n} 0)
-vmask mask 0 pwl(0 0 {tf(12)} 0 {tf(12)+1n} 1 {tf(28)} 1 {tf(28)+1n} 0)
++ {tf(12)} 1.6 {tf(12)+1n} 0 {tf(18)} 0 {tf(18)+1n} 50 {tf(19)} 50 {tf(19)+1n} 1.6 {tf(20)} 1.6 {tf(20)+1n} 0)
+vmask mask 0 pwl(0 0 {tf(12)} 0 {tf(12)+1n} 1 {tf(17)} 1 {tf(17)+1n} 0)
 vcen cen 0 dc 2.0
 vstep step 0 dc 0.00625
-vlad lad 0 pwl(0 0
-+ {tf(12)} 0 {tf(12)+1n} -7.5
-+ {tf(13)} -7.5 {tf(13)+1n} -6.5
-+ {tf(14)} -6.5 {tf(14)+1n} -5.5
-+ {tf(15)} -5.5 {tf(15)+1n} -4.5
-+ {tf(16)} -4.5 {tf(16)+1n} -3.5
-+ {tf(17)} -3.5 {tf(17)+1n} -2.5
-+ {tf(18)} -2.5 {tf(18)+1n} -1.5
-+ {tf(19)} -1.5 {tf(19)+1n} -0.5
-+ {tf(20)} -0.5 {tf(20)+1n} 0.5
-+ {tf(21)} 0.5 {tf(21)+1n} 1.5
-+ {tf(22)} 1.5 {tf(22)+1n} 2.5
-+ {tf(23)} 2.5 {tf(23)+1n} 3.5
-+ {tf(24)} 3.5 {tf(24)+1n} 4.5
-+ {tf(25)} 4.5 {tf(25)+1n} 5.5
-+ {tf(26)} 5.5 {tf(26)+1n} 6.5
-+ {tf(27)} 6.5 {tf(27)+1n} 7.5)
-biph pd 0 i = 1e-6*(v(iabs) + v(mask)*(v(cen) + v(step)*v(lad)))
+vlev lev 0 dc 0
+biph pd 0 i = 1e-6*(v(iabs) + v(mask)*(v(cen) + v(step)*v(lev)))
 
 * set-point charge
 * A second setpoint, driven from the same logic output, into a held node:
@@ -84,13 +68,13 @@ cabove above 0 20f
 
 .control
 set num_threads=1
-save v(en) v(ready) v(above) v(xdut.rst) v(xdut.s1) v(xdut.s2) v(xdut.xcore.a) v(xdut.xcore.b) i(vqsp)
+save v(en) v(ready) v(above) v(dec) v(xdut.rst) v(xdut.s1) v(xdut.s2) v(xdut.xcore.a) v(xdut.xcore.b) i(vqsp)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 let half = vdd/2
 let tcentre = tstart + 11*frame + 300e-9
-let tend = tstart + 31*frame + 60e-9
+let tend = tstart + 20*frame + 60e-9
 
-* decisions, centre and step of the staircase
+* decisions, centre and step of the search
 stop when time = $&tcentre
 tran 0.5n $&tend
 let k = 8
@@ -113,6 +97,28 @@ echo "centre_ua = $&centre"
 echo "stair_step_ua = $&stepua"
 alter vcen dc = $&centre
 alter vstep dc = $&stepua
+
+* bisection of the trip, frames 12 to 16, in steps of 0.5 mV: DEC is read
+* 345 ns into a frame, before the light changes for the next one
+let lo = -8
+let hi = 8
+let levs = vector(5)
+let j = 0
+while j < 5
+  let lv = (lo + hi)/2
+  let levs[j] = lv
+  alter vlev dc = $&lv
+  let ts = tstart + (12 + j)*frame + 345e-9
+  stop when time = $&ts
+  resume
+  let dj = v(dec)[length(v(dec)) - 1]
+  if dj > half
+    let hi = lv
+  else
+    let lo = lv
+  end
+  let j = j + 1
+end
 resume
 
 * start-up
@@ -166,6 +172,25 @@ meas tran vt5 find v(trim5) at=$&tcode
 let code = (vt0 gt half) + 2*(vt1 gt half) + 4*(vt2 gt half) + 8*(vt3 gt half) + 16*(vt4 gt half) + 32*(vt5 gt half)
 echo "trim_code = $&code"
 
+* trim code and READY at the end of each calibration frame, for the datasheet
+echo "frame time_us trim_code ready" > calibration.txt
+let k = 0
+while k < 9
+  let tq = tstart + (k+1)*frame + 30e-9
+  meas tran vt0 find v(trim0) at=$&tq
+  meas tran vt1 find v(trim1) at=$&tq
+  meas tran vt2 find v(trim2) at=$&tq
+  meas tran vt3 find v(trim3) at=$&tq
+  meas tran vt4 find v(trim4) at=$&tq
+  meas tran vt5 find v(trim5) at=$&tq
+  meas tran vrdy find v(ready) at=$&tq
+  let ck = (vt0 gt half) + 2*(vt1 gt half) + 4*(vt2 gt half) + 8*(vt3 gt half) + 16*(vt4 gt half) + 32*(vt5 gt half)
+  let rk = vrdy gt half
+  let tus = (tq - ten)*1e6
+  echo "$&k $&tus $&ck $&rk" >> calibration.txt
+  let k = k + 1
+end
+
 * frame table for the post script
 echo "qsp_pc $&qsp" > frames.txt
 if window > 0
@@ -173,7 +198,7 @@ if window > 0
 end
 echo "frame kind iph_ua delta_v above" >> frames.txt
 let k = 0
-while k < 31
+while k < 20
   let tp = tstart + k*frame + 290e-9
   let tq = tstart + (k+1)*frame + 30e-9
   meas tran apost find v(xdut.xcore.a) at=$&tp
@@ -191,18 +216,20 @@ while k < 31
     set kind = decide_lo
   end
   if k > 11
-    let iph = centre + (k - 19.5)*stepua
-    set kind = stair
+    if k < 17
+      let iph = centre + levs[k - 12]*stepua
+      set kind = search
+    end
   end
-  if k > 27
+  if k > 16
     let iph = 0
     set kind = dark
   end
-  if k > 28
+  if k > 17
     let iph = 50
     set kind = overload
   end
-  if k > 29
+  if k > 18
     let iph = 1.6
     set kind = recover_lo
   end

@@ -8,7 +8,7 @@ import sys
 
 COLUMNS = ("frame", "kind", "iph_ua", "delta_v", "above")
 CONSTANTS = ("qsp_pc", "window_ns")
-KINDS = ("warm", "decide_hi", "decide_lo", "overload", "recover_lo", "dark", "stair")
+KINDS = ("warm", "decide_hi", "decide_lo", "overload", "recover_lo", "dark", "stair", "search")
 FIGURES = ("wrong_decisions", "overload_errors", "recovery_errors", "offset_mv", "offset_signed_mv",
            "reversals", "trip_ua", "setpoint_ua", "mv_per_ua", "dark_delta_mv")
 DEFAULT_FIGURES = ",".join(name for name in FIGURES if name != "trip_ua")
@@ -110,6 +110,16 @@ def staircase(rows):
     return stair
 
 
+def search_frames(rows):
+    """Bisection frames, at least three at two or more currents"""
+    search = [r for r in rows if r["kind"] == "search"]
+    if len(search) < 3:
+        raise FrameError("search has fewer than three frames")
+    if len({r["iph_ua"] for r in search}) < 2:
+        raise FrameError("search frames all sit at one current")
+    return search
+
+
 def slope(stair):
     """Sampled difference per photocurrent, mV/uA, least squares"""
     n = len(stair)
@@ -118,6 +128,24 @@ def slope(stair):
     num = sum((r["iph_ua"] - mean_i) * (r["delta_v"] - mean_d) for r in stair)
     den = sum((r["iph_ua"] - mean_i) ** 2 for r in stair)
     return 1e3 * num / den
+
+
+def find_bracket(search, vdd):
+    """Search flip: the lowest current read 1, and the highest read 0 below it"""
+    levels = [logic_level(r["above"], vdd) for r in search]
+    if None in levels:
+        raise FrameError("ABOVE mid-rail in the search")
+    ones = [r for r, level in zip(search, levels) if level == 1]
+    zeros = [r for r, level in zip(search, levels) if level == 0]
+    if not ones:
+        raise FrameError("ABOVE never rose in the search")
+    high = min(ones, key=lambda r: r["iph_ua"])
+    below = [r for r in zeros if r["iph_ua"] < high["iph_ua"]]
+    if not below:
+        raise FrameError("ABOVE was high at every current of the search")
+    low = max(below, key=lambda r: r["iph_ua"])
+    reversals = sum(1 for r in zeros if r["iph_ua"] > high["iph_ua"])
+    return low, high, reversals
 
 
 def find_flip(stair, vdd):
@@ -142,7 +170,10 @@ def evaluate(table, vdd):
     darks = [r for r in rows if r["kind"] == "dark"]
     if darks:
         figures["dark_delta_mv"] = darks[-1]["delta_v"] * 1e3
-    stair = staircase(rows)
+    stepped = any(r["kind"] == "stair" for r in rows)
+    if stepped and any(r["kind"] == "search" for r in rows):
+        raise FrameError("both staircase and search frames")
+    stair = staircase(rows) if stepped else search_frames(rows)
     per_ua = slope(stair)
     if per_ua <= 0:
         raise FrameError("sampled difference does not rise with the photocurrent")
@@ -151,7 +182,7 @@ def evaluate(table, vdd):
     setpoint = 1e3 * constants["qsp_pc"] / constants["window_ns"]
     figures.update({"setpoint_ua": setpoint, "mv_per_ua": per_ua})
     try:
-        low, high, reversals = find_flip(stair, vdd)
+        low, high, reversals = find_flip(stair, vdd) if stepped else find_bracket(stair, vdd)
     except FrameError as error:
         figures["problem"] = str(error)
         return figures
@@ -182,7 +213,7 @@ def main(argv=None):
         print(f"frames: {error}", file=sys.stderr)
         return 1
     if "problem" in figures:
-        print(f"frames: no staircase figures, {figures['problem']}", file=sys.stderr)
+        print(f"frames: no flip figures, {figures['problem']}", file=sys.stderr)
     for item in args.figures.split(","):
         label, _, name = item.partition("=")
         name = name or label

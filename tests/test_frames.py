@@ -148,3 +148,56 @@ def test_frame_after_overload_counts_apart():
     assert high["wrong_decisions"] == 0
     assert high["overload_errors"] == 0
     assert evaluate("frames_flip_at_14.txt")["recovery_errors"] == 0
+
+
+# bisection frames
+
+def test_search_offset_and_trip():
+    figures = evaluate("frames_search_plus.txt")
+    assert figures["trip_ua"] == pytest.approx(2.0109375, abs=1e-7)
+    assert figures["mv_per_ua"] == pytest.approx(80.0, rel=1e-4)
+    assert figures["offset_signed_mv"] == pytest.approx(0.875, abs=1e-4)
+    assert figures["reversals"] == 0
+
+
+def test_search_below_the_set_point_is_negative():
+    figures = evaluate("frames_search_minus.txt")
+    assert figures["trip_ua"] == pytest.approx(1.9796875, abs=1e-7)
+    assert figures["offset_signed_mv"] == pytest.approx(-1.625, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(1.625, abs=1e-4)
+
+
+def test_search_offset_scales_with_the_slope():
+    figures = evaluate("frames_search_slope_40.txt")
+    assert figures["mv_per_ua"] == pytest.approx(40.0, rel=1e-4)
+    assert figures["offset_signed_mv"] == pytest.approx(0.4375, abs=1e-4)
+
+
+def test_search_follows_what_was_read():
+    figures = evaluate("frames_search_misread.txt")
+    assert figures["trip_ua"] == pytest.approx(2.0265625, abs=1e-7)
+    assert figures["offset_signed_mv"] == pytest.approx(2.125, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["frames_search_never_high.txt", "frames_search_always_high.txt"])
+def test_search_without_flip_gives_no_offset(name):
+    figures = evaluate(name)
+    assert "offset_mv" not in figures and "trip_ua" not in figures
+    assert "problem" in figures
+
+
+@pytest.mark.parametrize("name", ["frames_search_two.txt", "frames_search_and_stair.txt"])
+def test_short_or_mixed_search_fails(name):
+    with pytest.raises(frames.FrameError):
+        evaluate(name)
+
+
+def row(iph, above):
+    return {"frame": 0, "kind": "search", "iph_ua": iph, "delta_v": 0.0, "above": above}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_counts_zeros_above_the_lowest_one(order):
+    rows = [row(2.0, 0.0), row(2.02, 0.0), row(2.01, 1.8), row(2.03, 1.8), row(2.005, 0.0)][::order]
+    low, high, reversals = frames.find_bracket(rows, VDD)
+    assert (low["iph_ua"], high["iph_ua"], reversals) == (2.005, 2.01, 1)
