@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists logic layout png sim test clean
+.PHONY: all netlists logic layout png datasheet sim test clean
 
 all: netlists logic layout
 
@@ -59,6 +59,18 @@ doc/cesint_core.png: $(BUILD)/layout/cesint_core.gds scripts/layout_png.py
 	@echo "klayout snapshot $@"
 	@klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+# datasheet curves: whole, trim and model at the three corners, the trip at
+# two more set-point voltages, outside CI
+DATASHEET_RUNS := signoff sim signoff/cesint.toml whole trim model --corner tt,slow,fast --samples 0 -j 8 \
+  --out $(BUILD)/datasheet
+DATASHEET_VSP := signoff sim signoff/cesint.toml trip --corner tt,slow,fast --at vsp=0.8,1.1 --samples 0 -j 8 \
+  --out $(BUILD)/datasheet_vsp
+
+datasheet: all
+	$(DATASHEET_RUNS)
+	$(DATASHEET_VSP)
+	python3 scripts/datasheet_plots.py --runs $(BUILD)/datasheet/spec --vsp $(BUILD)/datasheet_vsp/spec -o doc
 
 # whole bench at typical
 sim: all

@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had only the
 specification and the plan. Rows 1 to 11 come from that reading, rows 12 to
 24 from reading the first cut at its netlists, benches and waveforms, and
 rows 25 to 31 from the reading that led to revision 2, in which the
-set-point charge moved onto the integrating node, and rows 32 and 33 from
+set-point charge moved onto the integrating node, and rows 32 to 35 from
 its runs. Each row is a failing case that was
 worked through, the change it caused, and the bench or test that now covers
 it. Severity follows the effect on a binding row: high breaks one outright,
@@ -80,7 +80,7 @@ note. Where revision 2 replaced a fix, the row says so.
      - Current-source tail. Budget of 0.7 to 1.0 mV a step and at least
        +/-22 mV of range at every corner.
      - trim: trim_range_low, trim_range_high and trim_step at every corner;
-       model bench pending
+       model: step_mv at every corner
    * - 8
      - medium
      - A truncating search can leave a whole step, and with 1.2 mV of
@@ -89,7 +89,8 @@ note. Where revision 2 replaced a fix, the row says so.
      - A fixed half-step imbalance makes the search round. The model runs a
        thousand noisy calibrations, and more than 1% above 3 mV calls for a
        majority of three strobes on the last bits.
-     - model calibration record (pending)
+     - model: model_calibration at every corner (project row; the worst of
+       1000 noisy calibrations is 1.78 to 2.01 mV, so one strobe a bit holds)
    * - 9
      - medium
      - With A sampled 50 ns after RST fell, both samples clipped above about
@@ -104,23 +105,26 @@ note. Where revision 2 replaced a fix, the row says so.
        rise on a code that was never searched.
      - EN must be low while VDD ramps and for three clock cycles after. This is
        a datasheet requirement, since there is no power-on reset.
-     - logic reset test and datasheet (both pending)
+     - logic_reset (Icarus reset test); doc/datasheet.md, operating
+       conditions
    * - 11
      - low
      - The model's trim term, offset less code times step, cancels only
        positive offsets with an offset-binary code.
      - (code - 32 + 1/2) times the step.
-     - model and logic benches (pending)
+     - model/cesint_model.sv; logic bench (codes 0 to 63 and beyond, both
+       signs)
    * - 12
      - medium
      - One strobe a bit with a 1 mV step and 1.2 mV of noise: a chip 2.2 mV
        above the threshold of code 32 drops the top bit in about 3% of
        wake-ups and ends at code 31 with 3.2 mV left. Neither offset row sees
        it, because transients are noiseless.
-     - Not built yet. The model must run noisy calibrations at every corner
-       and hold them to 3 mV, and the noise budget or the number of strobes
-       follows from that record.
-     - model calibration row (pending)
+     - The model runs 1000 noisy calibrations at every corner with the
+       noise of the noise bench (0.22 to 0.33 mV from the comparator, 0.16
+       to 0.24 mV of kT/C): the worst ends 1.78 to 2.01 mV from the trip, so
+       one strobe a bit stays.
+     - model: model_calibration at every corner (project row)
    * - 13
      - medium
      - A purely dark reference frame starts from an unsettled soft reset, so A
@@ -334,3 +338,29 @@ note. Where revision 2 replaced a fix, the row says so.
        the coupling is 1.3 fF and the frame reads 6.6 mV below the set point
        at fast. Row 23 had put this path at 3 to 4 mV through the pair alone.
      - whole: recovery_errors at every corner, extracted core
+   * - 34
+     - medium
+     - The specification's 30 fixed-seed samples each run the whole deck on
+       the extracted core. With a staircase of 25, then 16 frames of 0.5 mV
+       through the trip, the CI run took 34 to 38 minutes on 8 cores, over
+       the 30 minutes that CI aims at.
+     - The whole and core_offset benches bisect the trip instead: the light
+       for each search frame is set from DEC, read 345 ns into the frame
+       before, so five frames reach 0.25 mV where the staircase needed 16,
+       and mV/uA comes from the search frames by least squares. The power
+       bench steps up to 2 ns between clock edges, and the strobe history
+       has its own bench, so the planted comparator fault reruns only that.
+     - whole, core_offset: offset_mv; tests/test_frames.py (search cases:
+       known trip, sign, slope, no flip, too few frames)
+   * - 35
+     - low
+     - The trip against VSP at slow (make datasheet): at VSP = 0.8 V the
+       set-point charge measured on the reference instance is 78% of Csp
+       VSP, and the trip sits at 1.62 uA in place of 1.88 uA. The 1/0.35 um
+       lvt PMOS that takes BP to VSP has too little overdrive at -40 C to
+       settle within the window.
+     - Not fixed. VSP is 0.94 V in every bench and the specification sets
+       no range for it; the datasheet asks for 0.9 V or above. A wider
+       switch or a transmission gate, with the set point redrawn, is the
+       fix if a lower VSP is needed.
+     - make datasheet: trip against VSP (doc/trip_vsp.png)

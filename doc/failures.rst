@@ -219,3 +219,44 @@ A and B coupled side by side
    above the set point at fast (CI run, extracted core). A VSS line on the
    axis now runs between A and B, 0.8 um from each, and the coupling is
    1.3 fF; the same frame reads 6.6 mV below the set point at fast.
+
+Model and logic
+---------------
+
+DC sweep after a transient
+   In one ngspice deck a DC sweep run after a transient left PD at 0.655 V
+   while its source sat at 1.0 V through 10 ohm, and the follower's gain
+   read 0.57 in place of 0.85. The model bench's front-end deck now runs
+   the sweep first and resets before every analysis.
+
+Common mode lost in the trim deck
+   The model's trim deck read COL's level into a vector of a plot it had
+   destroyed, so the common mode stayed at its default; the log scan caught
+   the error. The vector is declared first.
+
+Follower with no cut-off
+   The first fit looked for the node voltage where the follower stops, but
+   the nvt follower follows PD down to 0 V at every corner. The model clips
+   COL at its value with PD at its floor.
+
+Icarus with unknown controls
+   A records run hung while EN had never had an edge and every control was
+   x. The records bench drives EN from x to 0, and the model keeps two-state
+   copies of its controls, so DEC is never x.
+
+A weak first trim fault
+   A trim unit drawn twice as wide gave a 2.65 mV step and a worst noisy
+   calibration of 3.29 mV, a marginal catch. The planted fault is a unit of
+   one MIM in place of three in series (3.44 mV a step).
+
+Input bound on two outputs
+   The flow's bound from EN to the registers also covered the BEN and CLR
+   outputs, whose 45 ns output delay turned it into -40 ns of slack. The
+   bound now ends on registers only, and BEN and CLR keep their own output
+   delays.
+
+Slow Liberty corner
+   The flow started with ss at 100 C, signoff's default for sky130hd; at
+   1.6 V the cold ss corner is slower (2.34 against 2.61 ns of setup slack),
+   and it matches the project's -40 C slow corner, so the flow times ss at
+   -40 C.

@@ -38,10 +38,18 @@ module cesint_ctrl (
       sync2 <= sync1;
     end
 
-  // frame state
-  logic       run, wrap;
-  logic [2:0] slot, frame;
-  assign wrap = run && slot == 3'd7;
+  // frame position and its next value
+  logic       run, run_next, wrap, calibrating_next, calibration_follows;
+  logic [2:0] slot, slot_next, frame, frame_next;
+
+  always_comb begin
+    wrap                = run && slot == 3'd7;
+    run_next            = run | sync2;
+    slot_next           = run ? slot + 3'd1 : 3'd0;
+    frame_next          = (wrap && frame != NORMAL) ? frame + 3'd1 : frame;
+    calibrating_next    = frame_next != NORMAL;
+    calibration_follows = frame_next < NORMAL - 3'd1;
+  end
 
   always_ff @(posedge gclk or negedge en)
     if (!en) begin
@@ -49,26 +57,14 @@ module cesint_ctrl (
       slot  <= 3'd0;
       frame <= 3'd0;
     end else begin
-      run <= run | sync2;
-      if (run)
-        slot <= slot + 3'd1;
-      if (wrap && frame != NORMAL)
-        frame <= frame + 3'd1;
+      run   <= run_next;
+      slot  <= slot_next;
+      frame <= frame_next;
     end
 
-  // next-state decode
-  logic       run_n, cal_n, next_cal_n;
-  logic [2:0] slot_n, frame_n;
-  always_comb begin
-    run_n      = run | sync2;
-    slot_n     = run ? slot + 3'd1 : 3'd0;
-    frame_n    = (wrap && frame != NORMAL) ? frame + 3'd1 : frame;
-    cal_n      = frame_n != NORMAL;
-    next_cal_n = frame_n < 3'd6;
-  end
-
   // rising-edge controls
-  // A calibration frame is a decision frame without INJ. COND conditions
+  // Each control is registered from the slot that the edge starts. A
+  // calibration frame is a decision frame without INJ, and COND conditions
   // the node during the resets that start calibration frames.
   always_ff @(posedge gclk or negedge en)
     if (!en) begin
@@ -78,11 +74,12 @@ module cesint_ctrl (
       inj  <= 1'b0;
       cmp  <= 1'b0;
     end else begin
-      sel  <= run_n;
-      rst  <= run_n && (slot_n == 3'd0 || slot_n == 3'd7);
-      cond <= run_n && ((slot_n == 3'd0 && cal_n) || (slot_n == 3'd7 && next_cal_n));
-      inj  <= run_n && !cal_n && slot_n >= 3'd2 && slot_n <= 3'd6;
-      cmp  <= run_n && slot_n == 3'd6;
+      sel  <= run_next;
+      rst  <= run_next && (slot_next == 3'd0 || slot_next == 3'd7);
+      cond <= run_next && ((slot_next == 3'd0 && calibrating_next)
+                           || (slot_next == 3'd7 && calibration_follows));
+      inj  <= run_next && !calibrating_next && slot_next >= 3'd2 && slot_next <= 3'd6;
+      cmp  <= run_next && slot_next == 3'd6;
     end
 
   // sampling switches on the falling edge

@@ -166,17 +166,93 @@ on XP and XN, where the extracted core adds about 95 fF. The trip follows
 only the capacitors' corner, and the 1.6 and 2.4 uA decisions keep at
 least 7% of margin at every crossing.
 
+## Real-number model
+
+model/cesint_model.sv integrates the photocurrent and the set-point charge on
+C_node. COL follows PD with the follower's gain and an 8 ns lag, never drops
+below COL's floor, and falls no faster than I_sink / C_col. A and B are held
+with kT/C noise, shot noise is added while the node integrates, and the
+comparator decides A - B + offset - (code - 31.5) step + noise > 0. The
+model bench (scripts/model_bench.py, a command bench) takes its parameters
+from block runs at the same corner: the extracted core's front end for the
+gain, reset levels, lag, sink current and capacitances, the noise bench for
+kT/C and the comparator's noise, and a trim bisection on the comparator and
+trim array schematics for the step. It then runs three records in Icarus
+around cesint_ctrl and writes them as CSV in its run folder: decision
+probability against photocurrent, a bang-bang loop of 4000 frames that steps
+a laser 0.1 mA a frame (10 nA of monitor current), and 1000 calibrations of
+parts whose raw offsets are drawn with a 5 mV sigma, with noise.
+
+| Figure (model, `signoff sim signoff/cesint.toml model`) | tt | slow | fast |
+|---|---|---|---|
+| Trip, 50% of the decision probability (uA) | 1.9653 | 2.1972 | 1.7353 |
+| Trip of the whole bench on the extracted core (uA) | 1.9559 | 2.1991 | 1.7325 |
+| Agreement (goal: within 5% at tt) | +0.48% | -0.09% | +0.16% |
+| S-curve, 10 to 90% (nA) | 15.0 | 13.2 | 14.4 |
+| Bang-bang loop: mean, peak to peak (uA) | 1.9653, 0.04 | 2.1973, 0.04 | 1.7352, 0.04 |
+| Worst of 1000 noisy calibrations (mV, project row: at most 3) | 1.95 | 1.78 | 2.01 |
+
+| Parameter from the block runs | tt | slow | fast |
+|---|---|---|---|
+| Follower gain | 0.852 | 0.850 | 0.852 |
+| Sink current (uA) | 4.88 | 4.83 | 4.91 |
+| Comparator noise, kT/C (mV at A - B) | 0.299, 0.201 | 0.225, 0.164 | 0.331, 0.236 |
+| Trim step (mV) | 1.099 | 1.089 | 1.079 |
+| C_sp, C_node (pF) | 0.419, 2.529 | 0.469, 2.895 | 0.370, 2.163 |
+
+These figures are from the model bench's runs at each corner before the final
+CI run; the results table above gives that run's. The model differs from the
+transistors where you would look for it: its trim term rounds (code - 31.5)
+while the transistor search truncates (see the known limitations), its
+comparator offset and step come from the leaf schematics, without the 95 fF
+of wiring that the extracted core adds on XP and XN, its mV per uA is the
+DC secant gain (2 to 3% under the whole bench's transient slope), and it has
+one reset level, the lit one.
+
+## Logic
+
+cesint_ctrl (rtl/cesint_ctrl.sv) keeps the run flag in its own register and
+names its next-state signals as such. tests/logic/ holds two Icarus benches,
+both command benches of signoff/cesint.toml:
+
+| Bench | What it does | Figure |
+|---|---|---|
+| logic | cesint_ctrl around cesint_model with known offsets: none, one step, alternating bits, both ends of the trim range and 4.5 steps beyond each, steps of 0.8 and 1.4 mV, and one noisy case; EN pulses of one to three edges, a fall in mid-calibration, EN rising while CLK is high, a fall while INJ is high; photocurrents from 0 to 50 uA on both sides of the trip. Every pin is checked against the frame table in each half slot. | failures |
+| logic_reset | every input starts unknown and DEC stays unknown until the comparator's first strobe; every output bit is checked after reset and at every change | unknown_outputs |
+
+flow/run.sh takes cesint_ctrl through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts in $FLOW_HOME, platform sky130hd): synthesis, floor
+plan, placement, clock tree and routing, with timing repaired at the slow and
+fast Liberty corners, then times the routed design once for each corner with
+OpenRCX parasitics and a 5% early and late derate (flow/cesint_ctrl.sdc). It
+runs as the flow bench, or alone with `bash flow/run.sh`, in about 2.5
+minutes on two cores, and repeated runs give the same routed database.
+
+| Corner | Liberty | Extraction rules |
+|---|---|---|
+| slow | sky130_fd_sc_hd ss, -40 C, 1.60 V | maximum |
+| fast | sky130_fd_sc_hd ff, -40 C, 1.95 V | minimum |
+
+The SDC holds each control to reach the core within 5 ns of its clock edge,
+so that RST falls at least 20 ns before S1 opens; that budget sets the worst
+setup slack, while paths between registers have most of the 50 ns period to
+spare.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tail_reset_off | the comparator's tail reset left as a dummy, gate on VSS | strobe_history (history bench) |
+| trim_unit_single_mim | the trim unit generated as one MIM instead of three in series | model_calibration (model bench) |
+| trim_lsb_first | the trim search tries its bits from the least significant up | logic_bench |
+| pd_via_missing | the via from PD's m4 strap to its m3 drop left out of the layout | LVS of cesint_core |
+
 ## Open items
 
 signoff/pending lists what is not met or not built, and `make test` prints
-it. In short:
-
-| Item | State |
-|---|---|
-| Real-number model, its records and the model's agreement row | not built |
-| Logic bench, Icarus reset test, OpenROAD flow and their rows | not built |
-| Datasheet | not built |
-| Planted fault that moves a figure of the model, planted logic fault | not built |
+it. It is empty: every row of the specification is built, and every binding
+row is met. doc/datasheet.md is the datasheet, with its curves from
+`make datasheet`.
 
 ## Known limitations
 
@@ -190,6 +266,10 @@ These hold no binding row back, so they are not on signoff/pending.
   so the residual lies between 0 and 1 step, one-sided, and the offsets of
   the mismatch run sit between -1.97 and -0.12 mV. A half unit switched by
   INJB, present only in calibration strobes, would make it round.
+- At slow with VSP = 0.8 V the set-point switch does not pass VSP within
+  the window, and the trip sits 14% under Csp VSP / T (make datasheet). At
+  0.94 V, the value that every bench uses, and up to 1.1 V the trip follows
+  Csp VSP / T at every corner; keep VSP at 0.9 V or above.
 - The trim rows are judged on the comparator and trim array schematics. The
   extracted core adds about 95 fF of wiring on XP and XN that no trim bench
   sees; the mismatch run on the extracted core trims codes 23 to 53 and
@@ -212,13 +292,16 @@ build/logic. `make test` runs pytest on the measurement scripts and `signoff
 run` on each configuration in signoff/, then prints signoff/pending. CI runs
 `.ci/run`, which installs the Python packages and calls `make test`.
 `make crossings` runs the block benches and the whole bench once at each
-crossing, outside CI, and writes build/crossings.md. `make png` redraws
-doc/cesint_core.png.
+crossing, outside CI, and writes build/crossings.md. `make datasheet` runs the
+whole, trim and model benches at the three corners and the trip at two more
+set-point voltages, outside CI, and redraws the datasheet's curves in doc/.
+`make png` redraws doc/cesint_core.png.
 
 The project needs these tools: `signoff` (the sign-off command), ngspice 45
 with XSPICE and d_cosim, xschem, Magic, Netgen and KLayout, Icarus Verilog,
-Yosys with read_slang, Python 3 with numpy and pytest, and the sky130A kit
-under PDK_ROOT. The specification also names scipy; no measurement needs it
+Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME,
+Python 3 with numpy and pytest (and matplotlib for `make datasheet`), and the
+sky130A kit under PDK_ROOT. The specification also names scipy; no measurement needs it
 yet, so it is not installed.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off.
@@ -232,8 +315,10 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off.
 | layout/ | the Magic script that draws cesint_core, and the set point alone for the bench's reference charge |
 | spice/ | cesint_core and cesint levels, the d_cosim and gate-netlist wrappers of the logic |
 | rtl/, synth/ | cesint_ctrl in SystemVerilog, its Makefile fragment and Yosys script |
-| benches/ | sign-off benches and the crossings configuration; benches/blocks/ holds the block benches |
-| scripts/ | frame, linearity and crossings measurements, gate netlist writer, layout snapshot |
-| tests/ | pytest of the measurements; tests/cases/ holds their inputs, tests/faults/ the planted faults |
+| model/ | cesint_model, the real-number model of the analog path |
+| flow/ | the OpenROAD flow script of cesint_ctrl, its configuration, SDC and timing script |
+| benches/ | sign-off benches and the crossings configuration; benches/blocks/ holds the block benches, benches/model/ the model bench's decks and records |
+| scripts/ | frame, linearity, crossings and model measurements, the model bench, gate netlist writer, datasheet curves, layout snapshot |
+| tests/ | pytest of the measurements; tests/cases/ holds their inputs, tests/faults/ the planted faults, tests/logic/ the Icarus benches of the logic |
 | signoff/ | configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, the layout snapshot |
+| doc/ | datasheet and its curves, design review, design failures, the layout snapshot |
