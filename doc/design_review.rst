@@ -165,7 +165,7 @@ note. Where revision 2 replaced a fix, the row says so.
        code and +/-26.0 mV with low passives up to 1.39 mV and +/-44.9 mV
        with high passives (make crossings). The extracted core adds about
        95 fF of wiring on XP and XN, which no trim bench sees; its mismatch
-       run trims codes 23 to 53 and lands within 1.97 mV.
+       run trims codes 23 to 53 and lands within 1.72 mV.
      - trim rows at every corner; make crossings; offset_calibrated_mismatch
    * - 17
      - medium
@@ -323,7 +323,7 @@ note. Where revision 2 replaced a fix, the row says so.
        truncates: the residual lies between 0 and 1 step, one-sided, and
        the mismatch runs show a mean offset near -1 mV.
      - Not fixed. No figure misses it: the worst offset of the mismatch run
-       is 1.97 mV against 3 mV. A half unit switched by INJB, present only
+       is 1.72 mV against 3 mV. A half unit switched by INJB, present only
        in calibration strobes, would make the search round; it changes the
        trim array, the layout and the model, and the README lists it as a
        known limitation.

@@ -84,8 +84,7 @@ def run_deck(name, header, netlist, workdir):
         handle.writelines(assemble(DECKS[name], header, netlist))
     progress(f"ngspice {name}")
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=output, stderr=subprocess.STDOUT,
-                                timeout=900)
+        result = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise FitError(f"ngspice {name} exited with {result.returncode}, see {log}")
     with open(log, errors="replace") as handle:
@@ -155,7 +154,7 @@ def run_records(workdir, params, seed):
     progress("iverilog records")
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", image, *defines,
                              *[os.path.join(ROOT, source) for source in SOURCES]],
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     with open(os.path.join(workdir, "iverilog.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -163,7 +162,7 @@ def run_records(workdir, params, seed):
     for record in ("probability", "loop", "calibration"):
         progress(f"record {record}")
         result = subprocess.run(["vvp", "-n", image, f"+record={record}", f"+out={record}.csv"], cwd=workdir,
-                                capture_output=True, text=True, timeout=1200)
+                                capture_output=True, text=True)
         with open(os.path.join(workdir, f"{record}.log"), "w") as handle:
             handle.write(result.stdout + result.stderr)
         done = re.search(rf"records: {record} done at \S+ us, window ([0-9.]+) ns", result.stdout)

@@ -76,54 +76,56 @@ significant first, and READY rises with the decision of frame 7.
 
 ## Results
 
-The figures below are from one CI run of commit a21c0be on a clean clone
-(`.ci/run`, which runs `make test`: `signoff run signoff/cesint.toml` and
-`signoff run signoff/cesint_core.toml`). Decks that include the core run its
-Magic extraction (C only) with the switch drivers and the logic from their
+The figures below are from one CI run of commit e63f3e7 on a clean clone
+with an empty HOME (`.ci/run`, which runs `make test`: `signoff run
+signoff/cesint.toml` and `signoff run signoff/cesint_core.toml`, both SIGNOFF
+PASS, 25 minutes on 8 cores). Decks that include the core run its Magic
+extraction (C only) with the switch drivers and the logic from their
 schematics; signoff labels these rows "on the schematic" because the drivers
-are not drawn. The comparator and trim rows run the comparator and trim
-array schematics alone. The margin is how far the worst figure sits inside
-its limit.
+are not drawn. The comparator, history and trim rows run the comparator and
+trim array schematics alone. The margin is how far the worst figure sits
+inside its limit.
 
 | Row | Limit | tt | slow | fast | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Offset after calibration (mV) | at most 3 | 0.72 | 0.71 | 0.32 | 2.28 | extracted core |
-| Same, fixed-seed mismatch, 10 samples a corner (mV) | at most 3 | 0.28 to 1.20 | 0.57 to 1.97 | 0.12 to 1.06 | 1.03 | extracted core |
+| Offset after calibration (mV) | at most 3 | 0.58 | 0.59 | 0.44 | 2.41 | extracted core |
+| Same, fixed-seed mismatch, 10 samples a corner (mV) | at most 3 | 0.15 to 1.03 | 0.67 to 1.72 | 0.25 to 0.92 | 1.28 | extracted core |
 | Enable to first valid decision (us) | at most 5; stretch 3.5 | 3.31 | 3.31 | 3.31 | 1.69; 0.19 | extracted core |
 | Wrong decisions at 1.6 and 2.4 uA | 0 | 0 | 0 | 0 | | extracted core |
 | Wrong decisions at 50 uA (project row) | 0 | 0 | 0 | 0 | | extracted core |
 | Wrong decisions at 1.6 uA right after 50 uA (project row) | 0 | 0 | 0 | 0 | | extracted core |
-| Follower gain (V/V) | at least 0.75 | 0.851 | 0.850 | 0.850 | 0.100 | extracted core |
+| Follower gain (V/V) | at least 0.75 | 0.851 | 0.850 | 0.851 | 0.100 | extracted core |
 | Linear range at the node (V) | at least 0.3, at slow | | 0.539 | | 0.239 | extracted core |
-| Active power (uW) | at most 110, at tt | 47.7 | | | 62.3 | extracted core, gate-level logic |
+| Active power (uW) | at most 110, at tt | 48.5 | | | 61.5 | extracted core, gate-level logic |
 | Power-down current (uA) | at most 2, at fast 85 C | | | 0.013 | 1.99 | extracted core, gate-level logic |
 | Decision noise sigma, estimate from .noise (mV) | stretch, at most 1.5 | 0.37 | 0.29 | 0.42 | 1.08 | extracted core |
-| Offset before trim, sigma of 10 samples (mV) | none | 4.20 | | | | extracted core |
-| Trip current (uA) | none; set point 1.966 | 1.956 | | | | extracted core |
-| Trip with a 2 pF photodiode (uA) | within 2% of the 1 pF trip (project goal) | 1.956 (0.02%) | | | 1.98 points | extracted core |
+| Offset before trim, sigma of 10 samples (mV) | none | 4.25 | | | | extracted core |
+| Trip current (uA) | none; set point 1.966 | 1.958 | | | | extracted core |
+| Trip of the real-number model (uA) | within 5% of the transistors' (goal) | 1.965 (0.39%) | | | 4.61 points | model |
+| Trip with a 2 pF photodiode (uA) | within 2% of the 1 pF trip (project goal) | 1.959 (0.06%) | | | 1.94 points | extracted core |
+| Logic bench failures | 0 | 0 | | | | cesint_ctrl RTL around the model |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | | | cesint_ctrl RTL |
+| Routed violations, OpenROAD flow | 0 | 0 | | | | routed cesint_ctrl |
+| Worst setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 1.87, 0.21 | | | 1.87, 0.21 | routed cesint_ctrl |
 | Comparator decision at 1 mV (ns) | at most 20 (project row) | 3.75 | 6.04 | 2.67 | 13.96 | schematic |
 | Comparator tail current held (project row) | at least 0.95 | 0.994 | 0.997 | 0.993 | 0.043 | schematic |
 | Strobe history (mV, project row) | at most 0.1 | 0 | 0 | 0 | 0.1 | schematic |
 | DEC holds through the comparator's reset (project row) | 1 | 1 | 1 | 1 | | schematic |
 | Trim range below and above mid-scale (mV, project rows) | at least 22 | 35.2 | 35.3 | 34.2 | 12.2 | schematic |
 | Trim step about mid-scale (mV, project row) | stretch, 0.7 to 1.0 | 1.10 | 1.09 | 1.08 | missed by 0.10 | schematic |
-| Trip current of the real-number model | within 5% of the transistors' (goal) | not built | | | | model |
-| Logic bench, reset test, OpenROAD flow | locked rows | not built | | | | |
+| Worst of 1000 noisy calibrations (mV, project row) | at most 3 | 1.95 | 1.78 | 2.01 | 0.99 | model |
 
 The set point Csp VSP / T is 1.966 uA at tt, 2.211 at slow and 1.737 at
-fast, measured in the same runs; the staircase reads 69.3, 60.4 and 80.1 mV
-at the sampled difference per microampere. After calibration the trim codes
-of the mismatch run span 23 to 53. The noise estimate includes the
-photocurrent's shot noise (0.078 to 0.093 mV) and the set-point switch's kT/C
-(18 to 26 uV).
+fast, measured in the same runs; the search frames read 67.0, 61.3 and
+78.6 mV at the sampled difference per microampere. After calibration the
+trim codes of the mismatch run span 23 to 53, and its offsets lie between
+-1.72 and -0.15 mV. The noise estimate includes the photocurrent's shot
+noise (0.078 to 0.093 mV) and the set-point switch's kT/C (18 to 26 uV).
 
 cesint_core (signoff/cesint_core.toml, same run): DRC clean, LVS match,
 C-only extraction, follower gain on the core alone met, 210.3 x 109.2 um
-(22960 um2, against the project's own bound of 26000 um2), and the planted
-layout fault (a missing via on PD) caught by LVS. In signoff/cesint.toml the
-planted circuit fault (the comparator's tail reset tied off) is caught by
-the strobe history row. The run took 38 minutes on 8 cores shared with
-other work on the machine.
+(22960 um2, against the project's own bound of 26000 um2). The four planted
+faults below were each caught in the same run.
 
 ## Crossings
 
@@ -200,8 +202,8 @@ parts whose raw offsets are drawn with a 5 mV sigma, with noise.
 | Trim step (mV) | 1.099 | 1.089 | 1.079 |
 | C_sp, C_node (pF) | 0.419, 2.529 | 0.469, 2.895 | 0.370, 2.163 |
 
-These figures are from the model bench's runs at each corner before the final
-CI run; the results table above gives that run's. The model differs from the
+These figures are from the model bench in `make datasheet` and match the CI
+run in the results table. The model differs from the
 transistors where you would look for it: its trim term rounds (code - 31.5)
 while the transistor search truncates (see the known limitations), its
 comparator offset and step come from the leaf schematics, without the 95 fF
@@ -264,7 +266,7 @@ These hold no binding row back, so they are not on signoff/pending.
 - The search truncates rather than rounds: the fixed half-unit imbalance
   between the two trim arrays shifts calibration and decision strobes alike,
   so the residual lies between 0 and 1 step, one-sided, and the offsets of
-  the mismatch run sit between -1.97 and -0.12 mV. A half unit switched by
+  the mismatch run sit between -1.72 and -0.15 mV. A half unit switched by
   INJB, present only in calibration strobes, would make it round.
 - At slow with VSP = 0.8 V the set-point switch does not pass VSP within
   the window, and the trip sits 14% under Csp VSP / T (make datasheet). At
@@ -273,7 +275,7 @@ These hold no binding row back, so they are not on signoff/pending.
 - The trim rows are judged on the comparator and trim array schematics. The
   extracted core adds about 95 fF of wiring on XP and XN that no trim bench
   sees; the mismatch run on the extracted core trims codes 23 to 53 and
-  lands within 1.97 mV. The trim step misses its stretch bound of 1.0 mV at
+  lands within 1.72 mV. The trim step misses its stretch bound of 1.0 mV at
   the three corners (1.08 to 1.10 mV) and at three crossings.
 
 ## Use

@@ -64,12 +64,12 @@ at the three corners, and the trip at VSP 0.8 and 1.1 V).
 | Trip current, VSP 0.94 V | 1.731 | 1.958 | 2.201 | uA | extracted | DS |
 | Set point Csp VSP / T, measured | 1.737 | 1.966 | 2.211 | uA | extracted | DS |
 | Offset at A - B after calibration | 0.44 | 0.58 | 0.59 | mV | extracted | DS |
-| Same, 10 fixed-seed mismatch samples a corner, worst | | | 1.97 | mV | extracted | CI |
+| Same, 10 fixed-seed mismatch samples a corner, worst | | | 1.72 | mV | extracted | CI |
 | Sampled difference per uA | 61.3 | 67.0 | 78.6 | mV/uA | extracted | DS |
 | Enable to first valid decision | 3.31 | 3.31 | 3.31 | us | extracted | DS |
 | Follower gain | 0.850 | 0.851 | 0.851 | V/V | extracted | CI |
 | Linear range at the node (slow) | | 0.539 | | V | extracted | CI |
-| Active power (tt) | | 48.7 | | uW | extracted, gate-level logic | CI |
+| Active power (tt) | | 48.5 | | uW | extracted, gate-level logic | CI |
 | Power-down current (fast, 85 C) | | | 0.013 | uA | extracted, gate-level logic | CI |
 | Decision noise sigma at A - B, estimate from .noise | 0.29 | 0.37 | 0.42 | mV | extracted | CI |
 | Comparator decision time at 1 mV | 2.67 | 3.75 | 6.04 | ns | schematic | CI |
