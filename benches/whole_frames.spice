@@ -94,7 +94,7 @@ end
 let centre = 1.6 - 0.8*dl/(dh - dl)
 let stepua = 0.5e-3*0.8/(dh - dl)
 echo "centre_ua = $&centre"
-echo "stair_step_ua = $&stepua"
+echo "search_step_ua = $&stepua"
 alter vcen dc = $&centre
 alter vstep dc = $&stepua
 

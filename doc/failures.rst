@@ -260,3 +260,11 @@ Slow Liberty corner
    1.6 V the cold ss corner is slower (2.34 against 2.61 ns of setup slack),
    and it matches the project's -40 C slow corner, so the flow times ss at
    -40 C.
+
+Set point short at slow with a low VSP
+   The datasheet's sweep of VSP found that at slow with VSP = 0.8 V the
+   reference instance measured 78% of Csp VSP and the trip sat at 1.62 uA.
+   The 1/0.35 um lvt PMOS that takes BP to VSP has too little overdrive at
+   -40 C to settle within the window. Not mended: every bench and the
+   datasheet use 0.94 V, and the datasheet asks for 0.9 V or above
+   (design review row 35).

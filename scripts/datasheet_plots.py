@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import frames  # noqa: E402
+import model_fit  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 THRESHOLD = re.compile(r"^thr_c(\d+)_mv = ([-+0-9.eE]+)$")
@@ -26,10 +27,9 @@ def need(path):
 
 
 def read_table(path, columns):
-    """Whitespace or comma table with a header naming at least the columns"""
+    """Whitespace table with a header naming at least the columns"""
     with open(need(path)) as handle:
-        text = handle.read().replace(",", " ")
-    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("#")]
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
     if not lines or any(name not in lines[0] for name in columns):
         raise SheetError(f"{path}: header lacks {', '.join(columns)}")
     index = [lines[0].index(name) for name in columns]
@@ -151,8 +151,9 @@ def plot_all(runs, vsp_runs, out):
     print("datasheet: decision probability", file=sys.stderr)
     fig, ax = plt.subplots(**style)
     for corner in CORNERS:
-        rows = read_table(os.path.join(runs, "model", corner, "probability.csv"), ("iph_ua", "frames", "above"))
-        ax.plot([r[0] for r in rows], [r[2] / r[1] for r in rows], ".-", color=colours[corner], ms=2, label=corner)
+        record = model_fit.read_csv(os.path.join(runs, "model", corner, "probability.csv"),
+                                    ("iph_ua", "frames", "above"))
+        ax.plot(record["iph_ua"], record["above"] / record["frames"], ".-", color=colours[corner], ms=2, label=corner)
     ax.set_xlabel("photocurrent (uA)")
     ax.set_ylabel("P(ABOVE)")
     ax.legend(fontsize=7)
@@ -160,9 +161,9 @@ def plot_all(runs, vsp_runs, out):
 
     # bang-bang loop, model, typical
     print("datasheet: bang-bang loop", file=sys.stderr)
-    rows = read_table(os.path.join(runs, "model", "tt", "loop.csv"), ("frame", "iph_ua"))
+    record = model_fit.read_csv(os.path.join(runs, "model", "tt", "loop.csv"), ("frame", "laser_ma", "iph_ua", "above"))
     fig, ax = plt.subplots(**style)
-    ax.plot([r[0] for r in rows], [r[1] for r in rows], lw=0.6)
+    ax.plot(record["frame"], record["iph_ua"], lw=0.6)
     ax.set_xlabel("frame")
     ax.set_ylabel("monitor current (uA)")
     save(fig, "bangbang.png")
@@ -177,7 +178,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         plot_all(args.runs, args.vsp, args.out)
-    except (SheetError, OSError) as error:
+    except (SheetError, model_fit.FitError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

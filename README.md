@@ -79,7 +79,9 @@ significant first, and READY rises with the decision of frame 7.
 The figures below are from one CI run of commit e63f3e7 on a clean clone
 with an empty HOME (`.ci/run`, which runs `make test`: `signoff run
 signoff/cesint.toml` and `signoff run signoff/cesint_core.toml`, both SIGNOFF
-PASS, 25 minutes on 8 cores). Decks that include the core run its Magic
+PASS, 25 minutes on 8 cores). A second clean-clone CI run of 3c1e223, which
+changed only documents and the model bench's time-outs, gave the same value
+for every row. Decks that include the core run its Magic
 extraction (C only) with the switch drivers and the logic from their
 schematics; signoff labels these rows "on the schematic" because the drivers
 are not drawn. The comparator, history and trim rows run the comparator and
