@@ -1,6 +1,6 @@
 # cesint crossings
 
-CROSSINGS := ss_hot,ff_cold_low_supply,ff_hot_low_supply,tt_high_passives,tt_low_passives
+CROSSINGS := ss_hot,ff_cold_low_supply,ff_hot_low_supply,tt_high_passives,tt_low_passives,sf_cold_low_supply,sf_hot_low_supply,fs_cold_low_supply,fs_hot_low_supply,sf_hot_high_supply
 CROSSING_BENCHES := follower linearity core_offset comparator history trim powerdown whole
 CROSSINGS_OUT := $(BUILD)/crossings
 CROSSINGS_SIM := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
