@@ -120,7 +120,7 @@ def whole_trip(runs, corner, vdd):
     except frames.FrameError as error:
         return None, str(error)
     if "trip_ua" not in figures:
-        return None, figures.get("problem", "no flip in the staircase")
+        return None, figures.get("problem", "no flip in the search")
     return figures, None
 
 

@@ -8,7 +8,7 @@ import sys
 
 COLUMNS = ("frame", "kind", "iph_ua", "delta_v", "above")
 CONSTANTS = ("qsp_pc", "window_ns")
-KINDS = ("warm", "decide_hi", "decide_lo", "overload", "recover_lo", "dark", "stair", "search")
+KINDS = ("warm", "decide_hi", "decide_lo", "overload", "recover_lo", "dark", "search")
 FIGURES = ("wrong_decisions", "overload_errors", "recovery_errors", "offset_mv", "offset_signed_mv",
            "reversals", "trip_ua", "setpoint_ua", "mv_per_ua", "dark_delta_mv")
 DEFAULT_FIGURES = ",".join(name for name in FIGURES if name != "trip_ua")
@@ -97,19 +97,6 @@ def count_wrong(rows, vdd):
     return wrong, overload, recovery
 
 
-def staircase(rows):
-    """Stair frames, checked for an even rising step"""
-    stair = [r for r in rows if r["kind"] == "stair"]
-    if len(stair) < 3:
-        raise FrameError("staircase has fewer than three frames")
-    steps = [b["iph_ua"] - a["iph_ua"] for a, b in zip(stair, stair[1:])]
-    if min(steps) <= 0:
-        raise FrameError("staircase photocurrent does not rise")
-    if max(steps) > 1.01 * min(steps):
-        raise FrameError("staircase steps are uneven, a frame is missing")
-    return stair
-
-
 def search_frames(rows):
     """Bisection frames, at least three at two or more currents"""
     search = [r for r in rows if r["kind"] == "search"]
@@ -120,13 +107,13 @@ def search_frames(rows):
     return search
 
 
-def slope(stair):
+def slope(search):
     """Sampled difference per photocurrent, mV/uA, least squares"""
-    n = len(stair)
-    mean_i = sum(r["iph_ua"] for r in stair) / n
-    mean_d = sum(r["delta_v"] for r in stair) / n
-    num = sum((r["iph_ua"] - mean_i) * (r["delta_v"] - mean_d) for r in stair)
-    den = sum((r["iph_ua"] - mean_i) ** 2 for r in stair)
+    n = len(search)
+    mean_i = sum(r["iph_ua"] for r in search) / n
+    mean_d = sum(r["delta_v"] for r in search) / n
+    num = sum((r["iph_ua"] - mean_i) * (r["delta_v"] - mean_d) for r in search)
+    den = sum((r["iph_ua"] - mean_i) ** 2 for r in search)
     return 1e3 * num / den
 
 
@@ -148,33 +135,16 @@ def find_bracket(search, vdd):
     return low, high, reversals
 
 
-def find_flip(stair, vdd):
-    """Staircase flip: the last 0 before the first 1, and that 1"""
-    levels = [logic_level(r["above"], vdd) for r in stair]
-    if None in levels:
-        raise FrameError("ABOVE mid-rail in the staircase")
-    if 1 not in levels:
-        raise FrameError("ABOVE never rose in the staircase")
-    first_high = levels.index(1)
-    if first_high == 0:
-        raise FrameError("ABOVE was already high at the first step")
-    reversals = sum(1 for a, b in zip(levels, levels[1:]) if a == 1 and b == 0)
-    return stair[first_high - 1], stair[first_high], reversals
-
-
 def evaluate(table, vdd):
-    """Figures of one run; the staircase ones are left out, with the reason, when it has no flip"""
+    """Figures of one run; the search's are left out, with the reason, when it has no flip"""
     constants, rows = table
     wrong, overload, recovery = count_wrong(rows, vdd)
     figures = {"wrong_decisions": wrong, "overload_errors": overload, "recovery_errors": recovery}
     darks = [r for r in rows if r["kind"] == "dark"]
     if darks:
         figures["dark_delta_mv"] = darks[-1]["delta_v"] * 1e3
-    stepped = any(r["kind"] == "stair" for r in rows)
-    if stepped and any(r["kind"] == "search" for r in rows):
-        raise FrameError("both staircase and search frames")
-    stair = staircase(rows) if stepped else search_frames(rows)
-    per_ua = slope(stair)
+    search = search_frames(rows)
+    per_ua = slope(search)
     if per_ua <= 0:
         raise FrameError("sampled difference does not rise with the photocurrent")
 
@@ -182,7 +152,7 @@ def evaluate(table, vdd):
     setpoint = 1e3 * constants["qsp_pc"] / constants["window_ns"]
     figures.update({"setpoint_ua": setpoint, "mv_per_ua": per_ua})
     try:
-        low, high, reversals = find_flip(stair, vdd) if stepped else find_bracket(stair, vdd)
+        low, high, reversals = find_bracket(search, vdd)
     except FrameError as error:
         figures["problem"] = str(error)
         return figures

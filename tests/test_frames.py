@@ -18,55 +18,17 @@ def evaluate(name):
     return frames.evaluate(frames.read_frames(os.path.join(CASES, name)), VDD)
 
 
-def test_flip_offset_and_trip():
-    figures = evaluate("frames_flip_at_14.txt")
-    assert figures["trip_ua"] == pytest.approx(2.009375, abs=1e-6)
-    assert figures["setpoint_ua"] == pytest.approx(2.0, abs=1e-9)
-    assert figures["mv_per_ua"] == pytest.approx(80.0, rel=1e-4)
-    assert figures["offset_signed_mv"] == pytest.approx(0.75, abs=1e-4)
-    assert figures["offset_mv"] == pytest.approx(0.75, abs=1e-4)
-    assert figures["wrong_decisions"] == 0
-    assert figures["overload_errors"] == 0
-    assert figures["reversals"] == 0
-
-
-def test_offset_scales_with_the_staircase_slope():
-    figures = evaluate("frames_flip_at_14_slope_40.txt")
-    assert figures["mv_per_ua"] == pytest.approx(40.0, rel=1e-4)
-    assert figures["offset_signed_mv"] == pytest.approx(0.375, abs=1e-4)
+def test_wrong_and_midrail_decisions_count():
+    figures = evaluate("frames_search_wrong.txt")
+    assert figures["wrong_decisions"] == 2
+    assert figures["overload_errors"] == 1
+    assert figures["recovery_errors"] == 0
 
 
 def test_set_point_is_charge_over_window():
-    figures = evaluate("frames_flip_at_14_window_400.txt")
+    figures = evaluate("frames_search_window_400.txt")
     assert figures["setpoint_ua"] == pytest.approx(1.0, abs=1e-9)
-    assert figures["offset_signed_mv"] == pytest.approx(80.75, abs=1e-3)
-
-
-def test_flip_below_the_set_point_is_negative():
-    figures = evaluate("frames_flip_at_10.txt")
-    assert figures["trip_ua"] == pytest.approx(1.984375, abs=1e-6)
-    assert figures["offset_signed_mv"] == pytest.approx(-1.25, abs=1e-4)
-    assert figures["offset_mv"] == pytest.approx(1.25, abs=1e-4)
-
-
-def test_reversal_takes_first_high():
-    figures = evaluate("frames_reversal.txt")
-    assert figures["offset_signed_mv"] == pytest.approx(-3.25, abs=1e-4)
-    assert figures["reversals"] == 1
-
-
-@pytest.mark.parametrize("name", ["frames_never_high.txt", "frames_always_high.txt", "frames_midrail_stair.txt"])
-def test_no_flip_gives_no_offset(name):
-    figures = evaluate(name)
-    assert "offset_mv" not in figures
-    assert "trip_ua" not in figures
-    assert figures["wrong_decisions"] == 0
-
-
-def test_wrong_and_midrail_decisions_count():
-    figures = evaluate("frames_wrong.txt")
-    assert figures["wrong_decisions"] == 2
-    assert figures["overload_errors"] == 1
+    assert figures["offset_signed_mv"] == pytest.approx(80.875, abs=1e-3)
 
 
 def test_logic_level_thresholds():
@@ -77,8 +39,8 @@ def test_logic_level_thresholds():
 
 @pytest.mark.parametrize("name", ["garbled_short_line.txt", "garbled_text.txt", "garbled_header.txt",
                                   "garbled_nan.txt", "garbled_kind.txt", "garbled_empty.txt", "missing.txt",
-                                  "frames_no_window.txt", "frames_negative_charge.txt",
-                                  "frames_missing_stair.txt"])
+                                  "frames_search_no_window.txt", "frames_search_negative_charge.txt",
+                                  "frames_search_missing_frame.txt", "frames_search_and_stair.txt"])
 def test_garbled_input_fails(name):
     with pytest.raises(frames.FrameError):
         frames.read_frames(os.path.join(CASES, name))
@@ -86,15 +48,7 @@ def test_garbled_input_fails(name):
 
 def test_falling_slope_fails():
     with pytest.raises(frames.FrameError):
-        evaluate("frames_falling_slope.txt")
-
-
-def test_uneven_staircase_fails():
-    constants, rows = frames.read_frames(os.path.join(CASES, "frames_flip_at_14.txt"))
-    stair = [r for r in rows if r["kind"] == "stair"]
-    stair[5]["iph_ua"] += 0.00625
-    with pytest.raises(frames.FrameError):
-        frames.evaluate((constants, rows), VDD)
+        evaluate("frames_search_falling_slope.txt")
 
 
 def run(*args):
@@ -103,20 +57,20 @@ def run(*args):
 
 
 def test_command_prints_figures():
-    result = run(os.path.join(CASES, "frames_flip_at_14.txt"), "--vdd", "1.8")
+    result = run(os.path.join(CASES, "frames_search_plus.txt"), "--vdd", "1.8")
     assert result.returncode == 0
-    assert "offset_mv = 0.75" in result.stdout
+    assert "offset_mv = 0.875" in result.stdout
     assert "wrong_decisions = 0" in result.stdout
 
 
 def test_command_without_flip_prints_no_offset():
-    result = run(os.path.join(CASES, "frames_never_high.txt"), "--vdd", "1.8")
+    result = run(os.path.join(CASES, "frames_search_never_high.txt"), "--vdd", "1.8")
     assert result.returncode == 0
     assert "offset_mv" not in result.stdout
     assert "wrong_decisions = 0" in result.stdout
 
 
-@pytest.mark.parametrize("name", ["garbled_text.txt", "missing.txt", "frames_missing_stair.txt"])
+@pytest.mark.parametrize("name", ["garbled_text.txt", "missing.txt", "frames_search_missing_frame.txt"])
 def test_command_fails_on_garbled_input(name):
     result = run(os.path.join(CASES, name), "--vdd", "1.8")
     assert result.returncode != 0
@@ -124,30 +78,32 @@ def test_command_fails_on_garbled_input(name):
 
 
 def test_command_rejects_unknown_figure():
-    result = run(os.path.join(CASES, "frames_flip_at_14.txt"), "--vdd", "1.8", "--figures", "offset")
+    result = run(os.path.join(CASES, "frames_search_plus.txt"), "--vdd", "1.8", "--figures", "offset")
     assert result.returncode != 0
 
 
 def test_command_renames_a_figure():
-    result = run(os.path.join(CASES, "frames_flip_at_10.txt"), "--vdd", "1.8", "--figures", "untrimmed_mv=offset_signed_mv")
+    result = run(os.path.join(CASES, "frames_search_minus.txt"), "--vdd", "1.8", "--figures", "untrimmed_mv=offset_signed_mv")
     assert result.returncode == 0
-    assert result.stdout.strip() == "untrimmed_mv = -1.25"
+    assert result.stdout.strip() == "untrimmed_mv = -1.625"
 
 
 def test_dark_frame_is_reported_apart():
-    figures = evaluate("frames_dark.txt")
+    figures = evaluate("frames_search_plus.txt")
     assert figures["dark_delta_mv"] == pytest.approx(-0.4, abs=1e-6)
-    assert figures["offset_signed_mv"] == pytest.approx(0.75, abs=1e-4)
-    assert "dark_delta_mv" not in evaluate("frames_flip_at_14.txt")
+    assert figures["offset_signed_mv"] == pytest.approx(0.875, abs=1e-4)
+    without = evaluate("frames_search_no_dark.txt")
+    assert "dark_delta_mv" not in without
+    assert without["offset_signed_mv"] == pytest.approx(0.875, abs=1e-4)
 
 
 def test_frame_after_overload_counts_apart():
-    assert evaluate("frames_recover_low.txt")["recovery_errors"] == 0
-    high = evaluate("frames_recover_high.txt")
+    assert evaluate("frames_search_plus.txt")["recovery_errors"] == 0
+    high = evaluate("frames_search_recover_high.txt")
     assert high["recovery_errors"] == 1
     assert high["wrong_decisions"] == 0
     assert high["overload_errors"] == 0
-    assert evaluate("frames_flip_at_14.txt")["recovery_errors"] == 0
+    assert evaluate("frames_search_no_recovery.txt")["recovery_errors"] == 0
 
 
 # bisection frames
@@ -179,17 +135,18 @@ def test_search_follows_what_was_read():
     assert figures["offset_signed_mv"] == pytest.approx(2.125, abs=1e-4)
 
 
-@pytest.mark.parametrize("name", ["frames_search_never_high.txt", "frames_search_always_high.txt"])
+@pytest.mark.parametrize("name", ["frames_search_never_high.txt", "frames_search_always_high.txt",
+                                  "frames_search_midrail.txt"])
 def test_search_without_flip_gives_no_offset(name):
     figures = evaluate(name)
     assert "offset_mv" not in figures and "trip_ua" not in figures
     assert "problem" in figures
+    assert figures["wrong_decisions"] == 0
 
 
-@pytest.mark.parametrize("name", ["frames_search_two.txt", "frames_search_and_stair.txt"])
-def test_short_or_mixed_search_fails(name):
+def test_short_search_fails():
     with pytest.raises(frames.FrameError):
-        evaluate(name)
+        evaluate("frames_search_two.txt")
 
 
 def row(iph, above):
