@@ -67,7 +67,9 @@ DATASHEET_RUNS := signoff sim signoff/cesint.toml whole trim model --corner tt,s
 DATASHEET_VSP := signoff sim signoff/cesint.toml trip --corner tt,slow,fast --at vsp=0.8,1.1 --samples 0 -j 8 \
   --out $(BUILD)/datasheet_vsp
 
+# the plotting packages are installed here rather than in CI, which draws nothing
 datasheet: all
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib scipy
 	$(DATASHEET_RUNS)
 	$(DATASHEET_VSP)
 	python3 scripts/datasheet_plots.py --runs $(BUILD)/datasheet/spec --vsp $(BUILD)/datasheet_vsp/spec -o doc

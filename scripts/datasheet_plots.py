@@ -89,10 +89,46 @@ def thresholds(path):
     return sorted(found.items())
 
 
+def probit(iph, frames_n, above):
+    """Trip and sigma of a decision-probability record, by a maximum-likelihood
+    fit of a normal CDF to the counts"""
+    import numpy as np
+    from scipy.optimize import minimize
+    from scipy.stats import norm
+
+    iph, frames_n, above = (np.asarray(a, dtype=float) for a in (iph, frames_n, above))
+    if len(iph) < 3 or not (len(iph) == len(frames_n) == len(above)):
+        raise SheetError("a probability record needs three or more points of equal length")
+    if np.any(frames_n <= 0) or np.any(above < 0) or np.any(above > frames_n) or np.any(np.isnan(iph)):
+        raise SheetError("counts outside 0 to frames")
+    share = above / frames_n
+    if share.min() > 0.1 or share.max() < 0.9:
+        raise SheetError("the record does not cross from below 10% to above 90%")
+    order = np.argsort(iph)
+    first_high = iph[order][np.argmax(share[order] >= 0.5)]
+    if share[order][0] >= 0.5 or np.mean(share[iph > first_high]) < np.mean(share[iph < first_high]):
+        raise SheetError("the probability falls with the photocurrent")
+
+    # start from the 50% point and a tenth of the span
+    span = float(iph.max() - iph.min())
+
+    def cost(params):
+        mu, log_sigma = params
+        z = (iph - mu) / np.exp(log_sigma)
+        return -np.sum(above * norm.logcdf(z) + (frames_n - above) * norm.logsf(z))
+
+    best = minimize(cost, [first_high, np.log(span / 10)], method="Nelder-Mead",
+                    options={"xatol": 1e-9, "fatol": 1e-9, "maxiter": 4000})
+    if not best.success:
+        raise SheetError(f"the probit fit did not converge: {best.message}")
+    return float(best.x[0]), float(np.exp(best.x[1]))
+
+
 def plot_all(runs, vsp_runs, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from scipy.stats import norm
 
     vdds = {"tt": 1.8, "slow": 1.62, "fast": 1.98}
     style = {"figsize": (4.2, 2.8), "dpi": 110}
@@ -153,8 +189,12 @@ def plot_all(runs, vsp_runs, out):
     for corner in CORNERS:
         record = model_fit.read_csv(os.path.join(runs, "model", corner, "probability.csv"),
                                     ("iph_ua", "frames", "above"))
-        ax.plot(record["iph_ua"], record["above"] / record["frames"], ".-", color=colours[corner], ms=2, label=corner)
-    ax.set_xlabel("photocurrent (uA)")
+        trip, sigma = probit(record["iph_ua"], record["frames"], record["above"])
+        print(f"datasheet: {corner} probit trip {trip:.5f} uA, sigma {1e3 * sigma:.2f} nA", file=sys.stderr)
+        ax.plot(record["iph_ua"], record["above"] / record["frames"], ".", color=colours[corner], ms=2,
+                label=f"{corner}: {trip:.4f} uA, {1e3 * sigma:.1f} nA")
+        ax.plot(record["iph_ua"], norm.cdf((record["iph_ua"] - trip) / sigma), "-", color=colours[corner], lw=0.6)
+    ax.set_xlabel("photocurrent (uA); lines: probit fit")
     ax.set_ylabel("P(ABOVE)")
     ax.legend(fontsize=7)
     save(fig, "probability.png")
