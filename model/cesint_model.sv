@@ -25,7 +25,7 @@ module cesint_model #(
   parameter integer SHOT      = 1,
   parameter integer SEED      = 1
 ) (
-  input  logic       rst, sel, cond, s1, s2, inj, cmp, clr, ben,
+  input  logic       rst, sel, cond, s1, s2, inj, cmp, clr, ben, half,
   input  logic [5:0] trim,
   input  real        iph_ua,
   output logic       dec
@@ -115,7 +115,7 @@ module cesint_model #(
   endtask
 
   // controls and photocurrent
-  always @(rst, sel, cond, s1, s2, inj, cmp, clr, ben, trim, iph_ua) begin
+  always @(rst, sel, cond, s1, s2, inj, cmp, clr, ben, half, trim, iph_ua) begin
     advance($realtime);
 
     // set-point charge while the node floats
@@ -133,8 +133,9 @@ module cesint_model #(
     end
 
     // strobe, held by the latch until the next one
+    // HALF adds half a step towards a higher code, so the search rounds.
     if (cmp && !cmp_q && ben)
-      dec = (1.0e3 * (a - b) + offset_mv - (trim - 31.5) * STEP_MV
+      dec = (1.0e3 * (a - b) + offset_mv - (trim - 32.0) * STEP_MV + (half ? 0.5 * STEP_MV : 0.0)
              + SIGMA_CMP_MV * gauss()) > 0.0;
 
     {rst_q, sel_q, cond_q, s1_q, s2_q, inj_q, cmp_q, clr_q, ben_q} = {rst, sel, cond, s1, s2, inj, cmp, clr, ben};

@@ -14,12 +14,18 @@ module cesint_ctrl (
   output logic       cmp,
   output logic       clr,
   output logic       ben,
+  output logic       half,
   output logic       ready,
   output logic       above,
   output logic [5:0] trim
 );
 
   localparam logic [2:0] NORMAL = 3'd7;
+
+  // slot whose falling edge holds A, closes S2 and raises INJ
+  localparam logic [2:0] HOLD = 3'd1;
+  // slot whose falling edge holds B
+  localparam logic [2:0] LAST = 3'd5;
 
   // clock gate and bias
   logic gclk;
@@ -66,33 +72,44 @@ module cesint_ctrl (
   // Each control is registered from the slot that the edge starts. A
   // calibration frame is a decision frame without INJ, and COND conditions
   // the node during the resets that start calibration frames.
+  logic inj_pos;
   always_ff @(posedge gclk or negedge en)
     if (!en) begin
-      sel  <= 1'b0;
-      rst  <= 1'b0;
-      cond <= 1'b0;
-      inj  <= 1'b0;
-      cmp  <= 1'b0;
+      sel     <= 1'b0;
+      rst     <= 1'b0;
+      cond    <= 1'b0;
+      inj_pos <= 1'b0;
+      cmp     <= 1'b0;
+      half    <= 1'b0;
     end else begin
-      sel  <= run_next;
-      rst  <= run_next && (slot_next == 3'd0 || slot_next == 3'd7);
-      cond <= run_next && ((slot_next == 3'd0 && calibrating_next)
-                           || (slot_next == 3'd7 && calibration_follows));
-      inj  <= run_next && !calibrating_next && slot_next >= 3'd2 && slot_next <= 3'd6;
-      cmp  <= run_next && slot_next == 3'd6;
+      sel     <= run_next;
+      rst     <= run_next && (slot_next == 3'd7 || slot_next < HOLD);
+      cond    <= run_next && ((slot_next == 3'd0 && calibrating_next)
+                              || (slot_next == 3'd7 && calibration_follows));
+      inj_pos <= run_next && !calibrating_next && slot_next >= HOLD && slot_next <= 3'd6;
+      cmp     <= run_next && slot_next == 3'd6;
+      half    <= run_next && calibrating_next;
     end
 
-  // sampling switches on the falling edge
-  // Each opens 25 ns into the slot after its last, so A is held once COL has
-  // settled to its lag behind the ramp, and the window is four periods.
+  // falling-edge controls
+  // S1 opens, S2 closes and INJ rises on the falling edge in slot HOLD, so A
+  // is held once COL has settled to its lag behind the ramp. The switch
+  // drivers put the three in that order. S2 opens on the falling edge in
+  // slot LAST, four periods later.
+  logic inj_neg;
   always_ff @(negedge gclk or negedge en)
     if (!en) begin
-      s1 <= 1'b0;
-      s2 <= 1'b0;
+      s1      <= 1'b0;
+      s2      <= 1'b0;
+      inj_neg <= 1'b0;
     end else begin
-      s1 <= run && (slot == 3'd7 || slot == 3'd0);
-      s2 <= run && slot >= 3'd2 && slot <= 3'd4;
+      s1      <= run && (slot == 3'd7 || slot < HOLD);
+      s2      <= run && slot >= HOLD && slot < LAST;
+      inj_neg <= run && frame == NORMAL && slot >= HOLD && slot <= 3'd6;
     end
+
+  // INJ rises on the falling edge and falls when the reset starts
+  assign inj = inj_pos & inj_neg;
 
   // trim search, bit b tried in frame 6-b
   always_ff @(posedge gclk or negedge en)

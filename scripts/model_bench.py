@@ -107,9 +107,9 @@ def block_parameters(workdir, header, netlist):
     trim = model_fit.read_figures(run_deck("trim", header, netlist, workdir),
                                   ["vcm_v", "thr_c31_mv", "thr_c32_mv", "thr_c33_mv"])
 
-    # trim: threshold (code - 31.5) step - offset, about mid-scale
-    step = (trim["thr_c33_mv"] - trim["thr_c31_mv"]) / 2.0
-    offset = -0.5 * (trim["thr_c31_mv"] + trim["thr_c32_mv"]) + 0.0
+    # trim: threshold (code - 32) step - offset, about mid-scale
+    fit = model_fit.trim_fit(trim)
+    step, offset = fit["step_mv"], fit["offset_mv"]
     if front["c_sp_pf"] <= 0 or front["slew_v_per_us"] <= 0 or front["c_node_pf"] <= front["c_sp_pf"]:
         raise FitError("set-point charge, node capacitance or slew out of range")
 
@@ -179,7 +179,7 @@ def write_trim_transfer(workdir, params, thresholds):
     with open(os.path.join(workdir, "trim_transfer.csv"), "w") as handle:
         handle.write("code,model_mv,measured_mv\n")
         for code in range(64):
-            model = (code - 31.5) * params["STEP_MV"] - params["OFFSET_MV"]
+            model = model_fit.threshold_mv(code, params["STEP_MV"], params["OFFSET_MV"])
             measured = f"{thresholds[code]:.5f}" if code in thresholds else ""
             handle.write(f"{code},{model:.5f},{measured}\n")
 

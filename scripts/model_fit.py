@@ -95,6 +95,40 @@ def follower_fit(pd, col, v_reset, span=0.2, floor=0.0):
             "pd_knee_v": cutoff}
 
 
+# trim
+
+TRIM_CODES = (31, 32, 33)
+
+
+def threshold_mv(code, step_mv, offset_mv, half=False):
+    """A - B at which a strobe flips: (code - 32) step - offset, half a step lower while HALF is high"""
+    return (code - 32 - (0.5 if half else 0.0)) * step_mv - offset_mv
+
+
+def trim_fit(figures):
+    """Trim step and offset from the decision thresholds at codes 31, 32 and 33 (HALF low)"""
+    names = [f"thr_c{code}_mv" for code in TRIM_CODES]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FitError(f"no {', '.join(missing)}")
+    low, mid, high = (float(figures[name]) for name in names)
+    if not all(math.isfinite(value) for value in (low, mid, high)):
+        raise FitError("a trim threshold is not a number")
+    if not low < mid < high:
+        raise FitError(f"trim thresholds {low:.3f}, {mid:.3f}, {high:.3f} mV do not rise with the code")
+    return {"step_mv": (high - low) / 2.0, "offset_mv": -mid}
+
+
+def search_code(offset_mv, step_mv):
+    """Code that the noiseless search ends at with A = B, HALF high in its strobes"""
+    code = 0
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        if threshold_mv(trial, step_mv, offset_mv, half=True) < 0.0:
+            code = trial
+    return code
+
+
 # records
 
 def read_csv(path, columns):

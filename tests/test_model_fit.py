@@ -34,6 +34,54 @@ def test_log_without_a_figure_fails(name):
         model_fit.read_figures(case(name), ["reset_v", "c_sp_pf", "slew_v_per_us"])
 
 
+# trim
+
+TRIM = ["thr_c31_mv", "thr_c32_mv", "thr_c33_mv"]
+
+
+def test_trim_step_and_offset_of_known_thresholds():
+    fit = model_fit.trim_fit(model_fit.read_figures(case("log_trim.txt"), TRIM))
+    assert fit["step_mv"] == pytest.approx(1.1, abs=1e-9)
+    assert fit["offset_mv"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_trim_thresholds_falling_with_the_code_fail():
+    with pytest.raises(FitError):
+        model_fit.trim_fit(model_fit.read_figures(case("log_trim_falling.txt"), TRIM))
+
+
+@pytest.mark.parametrize("figures", [{"thr_c31_mv": -3.1, "thr_c33_mv": -0.9},
+                                     {"thr_c31_mv": -3.1, "thr_c32_mv": float("nan"), "thr_c33_mv": -0.9}])
+def test_trim_fit_without_a_threshold_fails(figures):
+    with pytest.raises(FitError):
+        model_fit.trim_fit(figures)
+
+
+def test_trim_log_without_a_threshold_fails():
+    with pytest.raises(FitError):
+        model_fit.read_figures(case("log_trim_missing.txt"), TRIM)
+
+
+def test_threshold_at_mid_scale_and_with_half():
+    assert model_fit.threshold_mv(32, 1.1, 2.0) == pytest.approx(-2.0)
+    assert model_fit.threshold_mv(35, 1.1, 2.0) == pytest.approx(1.3)
+    assert model_fit.threshold_mv(32, 1.1, 2.0, half=True) == pytest.approx(-2.55)
+
+
+@pytest.mark.parametrize("offset, code", [(1.4, 33), (1.6, 34), (-1.4, 31), (-1.6, 30), (0.0, 32),
+                                          (0.4, 32), (-0.4, 32), (40.0, 63), (-40.0, 0)])
+def test_search_rounds_with_half(offset, code):
+    assert model_fit.search_code(offset, 1.0) == code
+
+
+def test_search_residual_within_half_a_step_of_either_sign():
+    residuals = [offset - (model_fit.search_code(offset, 1.1) - 32) * 1.1
+                 for offset in [0.05 * k - 20.0 for k in range(801)]]
+    assert max(residuals) <= 0.55 + 1e-9
+    assert min(residuals) >= -0.55 - 1e-9
+    assert max(residuals) > 0.5 and min(residuals) < -0.5
+
+
 # follower
 
 def follower(name, v_reset=1.1):

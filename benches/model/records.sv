@@ -35,13 +35,13 @@ module records #(
 
   // controller and model
   logic clk = 0, en = 1'bx;
-  logic rst, sel, cond, s1, s2, inj, cmp, clr, ben, ready, above, dec;
+  logic rst, sel, cond, s1, s2, inj, cmp, clr, ben, half, ready, above, dec;
   logic [5:0] trim;
   real iph_ua = 0.0;
 
   cesint_ctrl ctrl (
     .clk, .en, .dec, .rst, .sel, .cond, .s1, .s2, .inj, .cmp, .clr, .ben,
-    .ready, .above, .trim
+    .half, .ready, .above, .trim
   );
 
   cesint_model #(
@@ -50,7 +50,7 @@ module records #(
     .I_SINK_UA(I_SINK_UA), .C_COL_PF(C_COL_PF), .OFFSET_MV(OFFSET_MV), .STEP_MV(STEP_MV),
     .SIGMA_KTC_MV(SIGMA_KTC_MV), .SIGMA_CMP_MV(SIGMA_CMP_MV), .SEED(SEED)
   ) model (
-    .rst, .sel, .cond, .s1, .s2, .inj, .cmp, .clr, .ben, .trim, .iph_ua, .dec
+    .rst, .sel, .cond, .s1, .s2, .inj, .cmp, .clr, .ben, .half, .trim, .iph_ua, .dec
   );
 
   // 20 MHz clock
@@ -130,7 +130,7 @@ module records #(
       model.offset_mv = raw_mv;
       wake(ready_us);
       $fdisplay(out, "%0d,%.5f,%0d,%.5f,%.5f", run, raw_mv, trim,
-                raw_mv - (trim - 31.5) * STEP_MV, ready_us);
+                raw_mv - (trim - 32.0) * STEP_MV, ready_us);
     end
   endtask
 

@@ -18,17 +18,21 @@ package frame_table;
     return (en === 1'b1 && edges >= START_EDGE) ? edges - START_EDGE : -1;
   endfunction
 
-  // controls {rst, sel, cond, s1, s2, inj, cmp, clr, ben}
-  // S1 and S2 change on the falling edge, so the first half of a slot shows
-  // what the slot before set, which is nothing in the run's first slot.
-  function automatic logic [8:0] controls(logic en, int edges, logic second_half);
+  // slot whose falling edge holds A, closes S2 and raises INJ
+  localparam int HOLD_SLOT = 1;
+
+  // controls {rst, sel, cond, s1, s2, inj, cmp, clr, ben, half}
+  // S1, S2 and INJ's rise change on the falling edge, so the first half of a
+  // slot shows what the slot before set, which is nothing in the run's first
+  // slot.
+  function automatic logic [9:0] controls(logic en, int edges, logic second_half);
     int   step, frame, slot;
     logic calibrating, next_calibrating, rst, cond, s1, s2, inj, cmp;
     if (en !== 1'b1)
-      return 9'b0000000_10;
+      return 10'b0000000_10_0;
     step = step_of(en, edges);
     if (step < 0)
-      return 9'b0000000_01;
+      return 10'b0000000_01_0;
 
     frame = step / FRAME_SLOTS;
     slot  = step % FRAME_SLOTS;
@@ -37,16 +41,17 @@ package frame_table;
 
     rst  = slot == 0 || slot == 7;
     cond = (slot == 0 && calibrating) || (slot == 7 && next_calibrating);
-    inj  = !calibrating && slot >= 2 && slot <= 6;
     cmp  = slot == 6;
     if (second_half) begin
-      s1 = slot == 7 || slot == 0;
-      s2 = slot >= 2 && slot <= 4;
+      s1  = slot == 7 || slot == 0;
+      s2  = slot >= HOLD_SLOT && slot <= 4;
+      inj = !calibrating && slot >= HOLD_SLOT && slot <= 6;
     end else begin
-      s1 = step > 0 && (slot == 0 || slot == 1);
-      s2 = slot >= 3 && slot <= 5;
+      s1  = step > 0 && (slot == 0 || slot == 1);
+      s2  = slot > HOLD_SLOT && slot <= 5;
+      inj = !calibrating && slot > HOLD_SLOT && slot <= 6;
     end
-    return {rst, 1'b1, cond, s1, s2, inj, cmp, 1'b0, 1'b1};
+    return {rst, 1'b1, cond, s1, s2, inj, cmp, 1'b0, 1'b1, calibrating};
   endfunction
 
   // trim code in each frame of a search that ends at code

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module logic_case #(
-  parameter int    CODE = 31,          // code that cancels the offset, before clamping to 0..63
+  parameter int    CODE = 32,          // code that cancels the offset, before clamping to 0..63
   parameter real   STEP_MV = 1.0,
   parameter real   SIGMA_MV = 0.0,     // comparator and kT/C noise each, with shot noise if not 0
   parameter int    SEED = 1,
@@ -20,9 +20,9 @@ module logic_case #(
 
   import frame_table::*;
 
-  // offset half a step above the flip of code CODE, so that the search
-  // ends there with half a step to spare on either side
-  localparam real OFFSET_MV = (CODE - 31) * STEP_MV;
+  // offset that code CODE cancels, so that the search, which HALF makes
+  // round, ends there with half a step to spare on either side
+  localparam real OFFSET_MV = (CODE - 32) * STEP_MV;
   localparam int  EXPECTED  = CODE < 0 ? 0 : CODE > 63 ? 63 : CODE;
   localparam bit  NOISY     = SIGMA_MV > 0.0;
   localparam int  MAX_REPORTS = 8;
@@ -34,19 +34,19 @@ module logic_case #(
       name = {name, $sformatf(", noise %0.2f mV", SIGMA_MV)};
   end
 
-  logic       dec, rst, sel, cond, s1, s2, inj, cmp, clr, ben, ready, above;
+  logic       dec, rst, sel, cond, s1, s2, inj, cmp, clr, ben, half, ready, above;
   logic [5:0] trim;
 
   cesint_ctrl dut (
     .clk, .en, .dec, .rst, .sel, .cond, .s1, .s2, .inj, .cmp, .clr, .ben,
-    .ready, .above, .trim
+    .half, .ready, .above, .trim
   );
 
   cesint_model #(
     .OFFSET_MV(OFFSET_MV), .STEP_MV(STEP_MV), .SIGMA_CMP_MV(SIGMA_MV), .SIGMA_KTC_MV(SIGMA_MV),
     .SHOT(NOISY), .SEED(SEED)
   ) model (
-    .rst, .sel, .cond, .s1, .s2, .inj, .cmp, .clr, .ben, .trim, .iph_ua, .dec
+    .rst, .sel, .cond, .s1, .s2, .inj, .cmp, .clr, .ben, .half, .trim, .iph_ua, .dec
   );
 
   // model trip and sampled difference per uA over a window of four periods
@@ -79,12 +79,12 @@ module logic_case #(
 
   // trip left by the residual offset of a code
   function automatic real trip_at(logic [5:0] code);
-    return trip_ua - (OFFSET_MV - (code - 31.5) * STEP_MV) / mv_per_ua;
+    return trip_ua - (OFFSET_MV - (code - 32.0) * STEP_MV) / mv_per_ua;
   endfunction
 
   // every pin against the frame table
   task automatic check(input logic second_half);
-    logic [8:0] want;
+    logic [9:0] want;
     logic [5:0] want_trim;
     int         step, frame;
     real        trip, guard;
@@ -102,15 +102,16 @@ module logic_case #(
       where = $sformatf("frame %0d slot %0d, %0s half", frame, step % FRAME_SLOTS,
                         second_half ? "second" : "first");
 
-    expect_bit("RST",  rst,  want[8], where);
-    expect_bit("SEL",  sel,  want[7], where);
-    expect_bit("COND", cond, want[6], where);
-    expect_bit("S1",   s1,   want[5], where);
-    expect_bit("S2",   s2,   want[4], where);
-    expect_bit("INJ",  inj,  want[3], where);
-    expect_bit("CMP",  cmp,  want[2], where);
-    expect_bit("CLR",  clr,  want[1], where);
-    expect_bit("BEN",  ben,  want[0], where);
+    expect_bit("RST",  rst,  want[9], where);
+    expect_bit("SEL",  sel,  want[8], where);
+    expect_bit("COND", cond, want[7], where);
+    expect_bit("S1",   s1,   want[6], where);
+    expect_bit("S2",   s2,   want[5], where);
+    expect_bit("INJ",  inj,  want[4], where);
+    expect_bit("CMP",  cmp,  want[3], where);
+    expect_bit("CLR",  clr,  want[2], where);
+    expect_bit("BEN",  ben,  want[1], where);
+    expect_bit("HALF", half, want[0], where);
     expect_bit("READY", ready, step >= READY_STEP, where);
 
     // trim code: each search step exactly, or within one code with noise

@@ -11,8 +11,8 @@ module logic_tb;
   // offset cases: the code that cancels each offset, its trim step and noise
   function automatic int case_code(int i);
     case (i)
-      0: return 31;        // no offset
-      1: return 32;
+      0: return 32;        // no offset
+      1: return 31;
       2: return 42;        // alternating bits
       3: return 0;         // ends of the range
       4: return 63;

@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam real PERIOD = 50.0;
-  localparam int  OUTPUTS = 17;
+  localparam int  OUTPUTS = 18;
   localparam int  MIN_CHECKS = 500;
   localparam int  CALIBRATIONS = 2;
 
@@ -13,27 +13,28 @@ module reset_tb;
   logic en  = 1'bx;
   logic dec = 1'bx;
 
-  logic       rst, sel, cond, s1, s2, inj, cmp, clr, ben, ready, above;
+  logic       rst, sel, cond, s1, s2, inj, cmp, clr, ben, half, ready, above;
   logic [5:0] trim;
 
   cesint_ctrl dut (
     .clk, .en, .dec, .rst, .sel, .cond, .s1, .s2, .inj, .cmp, .clr, .ben,
-    .ready, .above, .trim
+    .half, .ready, .above, .trim
   );
 
-  wire [OUTPUTS-1:0] outputs = {rst, sel, cond, s1, s2, inj, cmp, clr, ben, ready, above, trim};
+  wire [OUTPUTS-1:0] outputs = {rst, sel, cond, s1, s2, inj, cmp, clr, ben, half, ready, above, trim};
 
   function automatic string output_name(int i);
     case (i)
-      16: return "RST";
-      15: return "SEL";
-      14: return "COND";
-      13: return "S1";
-      12: return "S2";
-      11: return "INJ";
-      10: return "CMP";
-      9: return "CLR";
-      8: return "BEN";
+      17: return "RST";
+      16: return "SEL";
+      15: return "COND";
+      14: return "S1";
+      13: return "S2";
+      12: return "INJ";
+      11: return "CMP";
+      10: return "CLR";
+      9: return "BEN";
+      8: return "HALF";
       7: return "READY";
       6: return "ABOVE";
       default: return $sformatf("TRIM[%0d]", i);

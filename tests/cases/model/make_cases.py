@@ -41,6 +41,23 @@ c_sp_pf = nan
 slew_v_per_us = inf
 """)
 
+# trim thresholds at codes 31 to 33: step 1.1 mV, offset 2.0 mV
+write("log_trim.txt", """Circuit: cesint model: comparator threshold about mid-scale
+vcm_v = 0.8
+thr_c31_mv = -3.1
+thr_c32_mv = -2.0
+thr_c33_mv = -0.9
+""")
+write("log_trim_falling.txt", """vcm_v = 0.8
+thr_c31_mv = -0.9
+thr_c32_mv = -2.0
+thr_c33_mv = -3.1
+""")
+write("log_trim_missing.txt", """vcm_v = 0.8
+thr_c31_mv = -3.1
+thr_c33_mv = -0.9
+""")
+
 # follower sweeps: PD and COL, as wrdata writes them
 rows = []
 for k in range(181):
