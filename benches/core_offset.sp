@@ -20,15 +20,15 @@ vvsp vsps 0 {vsp}
 rvsp vsps vsp 1k
 
 * decision frames in place of the logic, trim at mid-scale
-* RST high in slots 7 and 0, S1 until 75 ns, S2 from 125 to 275 ns, INJ in
-* slots 2 to 6, CMP in slot 6
+* RST high in slots 7 and 0, S1 until 75 ns, S2 from 75 to 275 ns, INJ from
+* 75 to 350 ns, CMP in slot 6; the drivers order S1, S2 and INJ at 75 ns
 vrst rsts 0 pulse({vdd} 0 50n 0.2n 0.2n 299.8n 400n)
 rrst rsts rstl 100
 vs1 s1s 0 pulse({vdd} 0 75n 0.2n 0.2n 299.8n 400n)
 rs1 s1s s1l 100
-vs2 s2s 0 pulse(0 {vdd} 125n 0.2n 0.2n 149.8n 400n)
+vs2 s2s 0 pulse(0 {vdd} 75n 0.2n 0.2n 199.8n 400n)
 rs2 s2s s2l 100
-vinj injs 0 pulse(0 {vdd} 100n 0.2n 0.2n 249.8n 400n)
+vinj injs 0 pulse(0 {vdd} 75n 0.2n 0.2n 274.8n 400n)
 rinj injs injl 100
 vcmp cmps 0 pulse(0 {vdd} 300n 0.2n 0.2n 49.8n 400n)
 rcmp cmps cmpl 100
@@ -39,6 +39,7 @@ rt5 his trim5 100
 vlo los 0 0
 rclr los clrl 100
 rcnd los condl 100
+rhalf los halfl 100
 rt0 los trim0 100
 rt1 los trim1 100
 rt2 los trim2 100
@@ -63,7 +64,7 @@ xspq vdd 0 pdq vsp injbq setpoint
 vheld held 0 {vheld}
 vqsp held pdq 0
 
-xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
+xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
 cdec dec 0 10f
 
@@ -129,7 +130,7 @@ if ts2 > ts1
     let window = (ts2 - ts1)*1e9
   end
 end
-meas tran qin integ i(vqsp) from=480n to=650n
+meas tran qin integ i(vqsp) from=460n to=650n
 let qsp = -qin*1e12
 
 * frame table for the post script

@@ -26,6 +26,7 @@ rclr los clrl 100
 rcnd los condl 100
 rinj los injl 100
 rcmp los cmpl 100
+rhalf los halfl 100
 rt0 los trim0 100
 rt1 los trim1 100
 rt2 los trim2 100
@@ -36,7 +37,7 @@ rt4 los trim4 100
 xpd pd 0 photodiode
 iph pd 0 2u
 
-xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
+xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
 
 .control

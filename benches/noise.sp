@@ -43,12 +43,13 @@ rcnd los condl 100
 rs2 los s2l 100
 rinj los injl 100
 rcmp los cmpl 100
+rhalf los halfl 100
 rt0 los trim0 100
 rt1 los trim1 100
 rt2 los trim2 100
 rt3 los trim3 100
 rt4 los trim4 100
-xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
+xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
 
 * set-point capacitance

@@ -30,9 +30,9 @@ rvsp vsps vsp 1k
 xpd pd 0 photodiode
 iph pd 0 2u
 
-xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
+xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
-xlog vdd 0 clk en dec rstl sell condl s1l s2l injl cmpl clrl benl ready above
+xlog vdd 0 clk en dec rstl sell condl s1l s2l injl cmpl clrl benl halfl ready above
 + trim0 trim1 trim2 trim3 trim4 trim5 ctrl_gates
 cready ready 0 20f
 cabove above 0 20f

@@ -19,9 +19,9 @@ vddd vddd 0 {vdd}
 xbiasd vddb ibiasd 0 bias_mirror
 vibd ibiasd ibd 0
 xpdd pdd 0 photodiode
-xdutd vddd 0 pdd ibd vsp rstd clrd seld condd bend s1d s2d injd cmpd
+xdutd vddd 0 pdd ibd vsp rstd clrd seld condd bend s1d s2d injd cmpd halfd
 + td0 td1 td2 td3 td4 td5 decd cesint
-xlogd vddd 0 clk en decd rstd seld condd s1d s2d injd cmpd clrd bend readyd aboved
+xlogd vddd 0 clk en decd rstd seld condd s1d s2d injd cmpd clrd bend halfd readyd aboved
 + td0 td1 td2 td3 td4 td5 ctrl_gates
 
 * lit at 2 uA
@@ -30,9 +30,9 @@ xbiasl vddb ibiasl 0 bias_mirror
 vibl ibiasl ibl 0
 xpdl pdl 0 photodiode
 iphl pdl 0 2u
-xdutl vddl 0 pdl ibl vsp rstl clrl sell condl benl s1l s2l injl cmpl
+xdutl vddl 0 pdl ibl vsp rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + tl0 tl1 tl2 tl3 tl4 tl5 decl cesint
-xlogl vddl 0 clk en decl rstl sell condl s1l s2l injl cmpl clrl benl readyl abovel
+xlogl vddl 0 clk en decl rstl sell condl s1l s2l injl cmpl clrl benl halfl readyl abovel
 + tl0 tl1 tl2 tl3 tl4 tl5 ctrl_gates
 
 .control

@@ -57,9 +57,9 @@ vheld held 0 {vheld}
 vqsp held pdq 0
 
 * receiver and logic
-xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
+xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
-xlog vdd 0 clk en dec rstl sell condl s1l s2l injl cmpl clrl benl ready above
+xlog vdd 0 clk en dec rstl sell condl s1l s2l injl cmpl clrl benl halfl ready above
 + trim0 trim1 trim2 trim3 trim4 trim5 ctrl_cosim
 
 * output loads
@@ -69,6 +69,7 @@ cabove above 0 20f
 .control
 set num_threads=1
 save v(en) v(ready) v(above) v(dec) v(xdut.rst) v(xdut.s1) v(xdut.s2) v(xdut.xcore.a) v(xdut.xcore.b) i(vqsp)
++ v(xdut.s1b) v(xdut.s2b) v(xdut.inj) v(xdut.injb)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 let half = vdd/2
 let tcentre = tstart + 11*frame + 300e-9
@@ -155,8 +156,52 @@ if ts2 > ts1
   end
 end
 
+* order of S1 opening, S2 closing and INJ rising, frame 8
+* S1 is open once both its gates have crossed half the supply; S2 starts to
+* close, and INJ's gate to turn on, at the first gate of each to cross it,
+* while S2 has closed only once both of its gates have.
+let t8a = t8 + 60e-9
+let s1n = -1
+let s1p = -1
+let s2n = -1
+let s2p = -1
+let injn = -1
+let injp = -1
+meas tran s1n when v(xdut.s1)=$&half fall=1 from=$&t8a
+meas tran s1p when v(xdut.s1b)=$&half rise=1 from=$&t8a
+meas tran s2n when v(xdut.s2)=$&half rise=1 from=$&t8a
+meas tran s2p when v(xdut.s2b)=$&half fall=1 from=$&t8a
+meas tran injn when v(xdut.inj)=$&half rise=1 from=$&t8a
+meas tran injp when v(xdut.injb)=$&half fall=1 from=$&t8a
+let s1_open = s1n
+if s1p > s1n
+  let s1_open = s1p
+end
+let s2_start = s2n
+let s2_closed = s2p
+if s2p < s2n
+  let s2_start = s2p
+  let s2_closed = s2n
+end
+let inj_start = injn
+if injp < injn
+  let inj_start = injp
+end
+if s1n > t8a
+  if s1p > t8a
+    if s2_start > t8a
+      let s2_after_s1 = (s2_start - s1_open)*1e9
+      echo "s2_after_s1_ns = $&s2_after_s1"
+      if inj_start > t8a
+        let inj_after_s2 = (inj_start - s2_closed)*1e9
+        echo "inj_after_s2_ns = $&inj_after_s2"
+      end
+    end
+  end
+end
+
 * set-point charge, frame 8
-let tqa = t8 + 80e-9
+let tqa = t8 + 60e-9
 let tqb = t8 + 250e-9
 meas tran qin integ i(vqsp) from=$&tqa to=$&tqb
 let qsp = -qin*1e12

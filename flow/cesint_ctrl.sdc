@@ -14,8 +14,8 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -late 1.05 -net_delay
 
 # port groups
-set core_controls [get_ports {rst sel cond inj cmp clr ben}]
-set core_samplers [get_ports {s1 s2}]
+set core_controls [get_ports {rst sel cond cmp clr ben half}]
+set core_samplers [get_ports {s1 s2 inj}]
 set pin_outputs   [get_ports {ready above trim[*]}]
 
 # input edges
@@ -46,9 +46,9 @@ set control_budget 5.0
 set_output_delay -max [expr {$period - $control_budget}] -clock clk $core_controls
 set_output_delay -min 0.0 -clock clk $core_controls
 
-# sampling switches
-# S1 and S2 leave falling-edge registers, half a period ahead of the next
-# rising edge, and get the same 5 ns.
+# sampling switches and injection
+# S1, S2 and the rise of INJ leave falling-edge registers, half a period
+# ahead of the next rising edge, and get the same 5 ns.
 set_output_delay -max [expr {$period / 2 - $control_budget}] -clock clk $core_samplers
 set_output_delay -min 0.0 -clock clk $core_samplers
 

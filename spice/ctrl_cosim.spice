@@ -3,7 +3,7 @@
 * Outputs are ideal sources with the typical delay and edges of the gate
 * netlist; build/logic/cesint_ctrl.vvp comes from make logic.
 
-.subckt ctrl_cosim VDD VSS CLK EN DEC RST SEL COND S1 S2 INJ CMP CLR BEN READY ABOVE
+.subckt ctrl_cosim VDD VSS CLK EN DEC RST SEL COND S1 S2 INJ CMP CLR BEN HALF READY ABOVE
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * input bridges
@@ -24,16 +24,16 @@ aen [en_raw por_d] en_d ctrl_or
 * logic; ports are big-endian, trim[5] first
 .model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cesint_ctrl.vvp"] delay=0.6n
 actrl [clk_d en_d dec_d]
-+ [rst_d sel_d cond_d s1_d s2_d inj_d cmp_d clr_d ben_d ready_d above_d
++ [rst_d sel_d cond_d s1_d s2_d inj_d cmp_d clr_d ben_d half_d ready_d above_d
 +  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] ctrl_vvp
 
 * output bridges
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f
 + t_rise=0.2n t_fall=0.2n
-aout [rst_d sel_d cond_d s1_d s2_d inj_d cmp_d clr_d ben_d ready_d above_d
+aout [rst_d sel_d cond_d s1_d s2_d inj_d cmp_d clr_d ben_d half_d ready_d above_d
 +  trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d]
 + [%vd(RST VSS) %vd(SEL VSS) %vd(COND VSS) %vd(S1 VSS) %vd(S2 VSS) %vd(INJ VSS) %vd(CMP VSS)
-+  %vd(CLR VSS) %vd(BEN VSS) %vd(READY VSS) %vd(ABOVE VSS)
++  %vd(CLR VSS) %vd(BEN VSS) %vd(HALF VSS) %vd(READY VSS) %vd(ABOVE VSS)
 +  %vd(TRIM0 VSS) %vd(TRIM1 VSS) %vd(TRIM2 VSS) %vd(TRIM3 VSS) %vd(TRIM4 VSS) %vd(TRIM5 VSS)] ctrl_out
 
 .ends ctrl_cosim

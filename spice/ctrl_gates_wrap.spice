@@ -5,8 +5,8 @@
 .include $ROOT/build/logic/cesint_ctrl_gates.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt ctrl_gates VDD VSS CLK EN DEC RST SEL COND S1 S2 INJ CMP CLR BEN READY ABOVE
+.subckt ctrl_gates VDD VSS CLK EN DEC RST SEL COND S1 S2 INJ CMP CLR BEN HALF READY ABOVE
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-xlogic VDD VSS CLK EN DEC RST SEL COND S1 S2 INJ CMP CLR BEN READY ABOVE
+xlogic VDD VSS CLK EN DEC RST SEL COND S1 S2 INJ CMP CLR BEN HALF READY ABOVE
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 cesint_ctrl
 .ends ctrl_gates

@@ -22,9 +22,9 @@ ren en_s en 100
 rdec dec_s dec 100
 
 * gates and model
-xctrl vdd 0 clk en dec rst sel cond s1 s2 inj cmp clr ben ready above
+xctrl vdd 0 clk en dec rst sel cond s1 s2 inj cmp clr ben hlf ready above
 + trim0 trim1 trim2 trim3 trim4 trim5 ctrl_gates
-xmodel vddm 0 clk en dec m_rst m_sel m_cond m_s1 m_s2 m_inj m_cmp m_clr m_ben m_ready m_above
+xmodel vddm 0 clk en dec m_rst m_sel m_cond m_s1 m_s2 m_inj m_cmp m_clr m_ben m_hlf m_ready m_above
 + m_trim0 m_trim1 m_trim2 m_trim3 m_trim4 m_trim5 ctrl_cosim
 
 * next-stage loads
@@ -37,6 +37,7 @@ cinj inj 0 10f
 ccmp cmp 0 10f
 cclr clr 0 10f
 cben ben 0 10f
+chlf hlf 0 10f
 cready ready 0 10f
 cabove above 0 10f
 ct0 trim0 0 10f
@@ -54,6 +55,7 @@ cm_inj m_inj 0 10f
 cm_cmp m_cmp 0 10f
 cm_clr m_clr 0 10f
 cm_ben m_ben 0 10f
+cm_hlf m_hlf 0 10f
 cm_ready m_ready 0 10f
 cm_above m_above 0 10f
 cm_trim0 m_trim0 0 10f
@@ -93,7 +95,7 @@ let active_uw = -i_on*v(vdd)[0]*1e6
 echo "powerdown_ua = $&powerdown_ua"
 echo "active_uw = $&active_uw"
 
-linearize v(vdd) v(m_rst) v(m_sel) v(m_cond) v(m_s1) v(m_s2) v(m_inj) v(m_cmp) v(m_clr) v(m_ben) v(m_ready) v(m_above) v(m_trim0) v(m_trim1) v(m_trim2) v(m_trim3) v(m_trim4) v(m_trim5) v(rst) v(sel) v(cond) v(s1) v(s2) v(inj) v(cmp) v(clr) v(ben) v(ready) v(above) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+linearize v(vdd) v(m_rst) v(m_sel) v(m_cond) v(m_s1) v(m_s2) v(m_inj) v(m_cmp) v(m_clr) v(m_ben) v(m_hlf) v(m_ready) v(m_above) v(m_trim0) v(m_trim1) v(m_trim2) v(m_trim3) v(m_trim4) v(m_trim5) v(rst) v(sel) v(cond) v(s1) v(s2) v(inj) v(cmp) v(clr) v(ben) v(hlf) v(ready) v(above) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 let half = 0.5*v(vdd)[0]
 let f0 = $f0
 
@@ -106,40 +108,44 @@ repeat 2
   let pd_errors = pd_errors + (v(rst)[i] gt half) + (v(sel)[i] gt half) + (v(cond)[i] gt half)
   let pd_errors = pd_errors + (v(s1)[i] gt half) + (v(s2)[i] gt half) + (v(inj)[i] gt half)
   let pd_errors = pd_errors + (v(cmp)[i] gt half) + (v(clr)[i] lt half) + (v(ben)[i] gt half)
-  let pd_errors = pd_errors + (v(ready)[i] gt half) + (v(above)[i] gt half)
+  let pd_errors = pd_errors + (v(hlf)[i] gt half) + (v(ready)[i] gt half) + (v(above)[i] gt half)
   let pd_errors = pd_errors + (v(trim0)[i] gt half) + (v(trim1)[i] gt half) + (v(trim2)[i] gt half)
   let pd_errors = pd_errors + (v(trim3)[i] gt half) + (v(trim4)[i] gt half) + (v(trim5)[i] gt half)
   let n = n + 1
 end
 
-* frame tables by slot
+* frame tables by slot, first half
 compose cal_rst  values 1 0 0 0 0 0 0 1
-compose cal_s1   values 1 1 1 1 1 0 0 1
-compose cal_s2   values 1 1 1 1 1 0 0 1
+compose cal_s1   values 1 1 0 0 0 0 0 0
+compose cal_s2   values 0 0 1 1 1 1 0 0
 compose cal_inj  values 0 0 0 0 0 0 0 0
 compose cal_cmp  values 0 0 0 0 0 0 1 0
-compose cal_cond values 1 1 1 1 1 1 1 1
+compose cal_cond values 1 0 0 0 0 0 0 1
+compose cal_half values 1 1 1 1 1 1 1 1
 compose nor_rst  values 1 0 0 0 0 0 0 1
-compose nor_s1   values 1 0 0 0 0 0 0 1
-compose nor_s2   values 0 0 0 1 1 0 0 0
-compose nor_inj  values 0 0 0 0 1 1 1 0
+compose nor_s1   values 1 1 0 0 0 0 0 0
+compose nor_s2   values 0 0 1 1 1 1 0 0
+compose nor_inj  values 0 0 1 1 1 1 1 0
 compose nor_cmp  values 0 0 0 0 0 0 1 0
 compose nor_cond values 0 0 0 0 0 0 0 0
+compose nor_half values 0 0 0 0 0 0 0 0
 
-* calibration frame 2 and normal frame 9, mid-slot
+* calibration frame 2 and normal frame 9, 12.5 ns into each slot
 let cal_errors = 0
 let normal_errors = 0
 let n = 0
 repeat 8
-  let i = floor((f0 + 2*400n + n*50n + 25n)/0.5n + 0.5)
+  let i = floor((f0 + 2*400n + n*50n + 12.5n)/0.5n + 0.5)
   let cal_errors = cal_errors + ((v(rst)[i] gt half) ne cal_rst[n]) + ((v(s1)[i] gt half) ne cal_s1[n])
   let cal_errors = cal_errors + ((v(s2)[i] gt half) ne cal_s2[n]) + ((v(inj)[i] gt half) ne cal_inj[n])
   let cal_errors = cal_errors + ((v(cmp)[i] gt half) ne cal_cmp[n]) + ((v(cond)[i] gt half) ne cal_cond[n])
+  let cal_errors = cal_errors + ((v(hlf)[i] gt half) ne cal_half[n])
   let cal_errors = cal_errors + (v(sel)[i] lt half) + (v(clr)[i] gt half) + (v(ben)[i] lt half)
-  let i = floor((f0 + 9*400n + n*50n + 25n)/0.5n + 0.5)
+  let i = floor((f0 + 9*400n + n*50n + 12.5n)/0.5n + 0.5)
   let normal_errors = normal_errors + ((v(rst)[i] gt half) ne nor_rst[n]) + ((v(s1)[i] gt half) ne nor_s1[n])
   let normal_errors = normal_errors + ((v(s2)[i] gt half) ne nor_s2[n]) + ((v(inj)[i] gt half) ne nor_inj[n])
   let normal_errors = normal_errors + ((v(cmp)[i] gt half) ne nor_cmp[n]) + ((v(cond)[i] gt half) ne nor_cond[n])
+  let normal_errors = normal_errors + ((v(hlf)[i] gt half) ne nor_half[n])
   let normal_errors = normal_errors + (v(sel)[i] lt half) + (v(clr)[i] gt half) + (v(ben)[i] lt half)
   let n = n + 1
 end
@@ -172,6 +178,7 @@ repeat 98
   let disagreements = disagreements + ((v(cmp)[i] gt half) ne (v(m_cmp)[i] gt half))
   let disagreements = disagreements + ((v(clr)[i] gt half) ne (v(m_clr)[i] gt half))
   let disagreements = disagreements + ((v(ben)[i] gt half) ne (v(m_ben)[i] gt half))
+  let disagreements = disagreements + ((v(hlf)[i] gt half) ne (v(m_hlf)[i] gt half))
   let disagreements = disagreements + ((v(ready)[i] gt half) ne (v(m_ready)[i] gt half))
   let disagreements = disagreements + ((v(above)[i] gt half) ne (v(m_above)[i] gt half))
   let disagreements = disagreements + ((v(trim0)[i] gt half) ne (v(m_trim0)[i] gt half))

@@ -32,6 +32,7 @@ rs1 los s1l 100
 rclr los clrl 100
 rcnd los condl 100
 rcmp los cmpl 100
+rhalf los halfl 100
 rt0 los trim0 100
 rt1 los trim1 100
 rt2 los trim2 100
@@ -41,7 +42,7 @@ rt4 los trim4 100
 * lit receiver: photodiode at 2 uA from 2 ns, node floating
 xpdl pdl 0 photodiode
 iph pdl 0 pwl(0 0 1n 0 2n 2u)
-xlit vdd 0 pdl ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
+xlit vdd 0 pdl ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 decl cesint
 
 * held receiver: photodiode, node driven through 10 Ohm at 1.0 V, the whole
@@ -50,7 +51,7 @@ xpd pd 0 photodiode
 vpdx pdx pdy dc 1.0 ac 1
 vpdt pdy 0 pwl(0 0 220n 0 221n {-vstep})
 rpdx pdx pd 10
-xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
+xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec cesint
 
 * sink leaf alone, its output held at 0.3 V
