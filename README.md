@@ -52,27 +52,35 @@ EN.
 ## Frame
 
 A frame is 8 clock periods of 50 ns. Every control changes on the rising
-clock edge except S1 and S2, which the logic registers on the falling edge, so
-each opens 25 ns into the slot after its last and the window between the two
-openings is four clock periods at every corner. Integration starts when RST
-falls at 50 ns and A is held at 75 ns, once COL has settled to its lag behind
-the ramp. INJ takes BP from VSS to VSP at 100 ns, which lifts PD by
-Csp VSP / C_node, and B is held at 275 ns. The comparator decides in slot 6,
-and ABOVE takes the decision at the next frame's first edge.
+clock edge except S1, S2 and the rise of INJ, which the logic registers on
+the falling edge, so S1 and S2 each open 25 ns into the slot after their last
+and the window between the two openings is four clock periods at every
+corner. Integration starts when RST falls at 50 ns. On the falling edge at
+75 ns S1 opens and holds A, once COL has settled to its lag behind the ramp,
+then S2 closes, then INJ takes BP from VSS to VSP, which lifts PD by
+Csp VSP / C_node. The drivers set that order: delay_rise holds S2's closing
+back by 0.6 to 1.7 ns over the corners, so A is never held with B's
+capacitor on COL, and the set-point step settles for the whole window. B is
+held at 275 ns and INJ falls when the reset starts at 350 ns. The comparator
+decides in slot 6, and ABOVE takes the decision at the next frame's first
+edge.
 
 | Slot | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | RST | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
 | S1 (falling edge) | 1 | first half | 0 | 0 | 0 | 0 | 0 | second half |
-| S2 (falling edge) | 0 | 0 | second half | 1 | 1 | first half | 0 | 0 |
-| INJ | 0 | 0 | 1 | 1 | 1 | 1 | 1 | 0 |
+| S2 (falling edge) | 0 | second half | 1 | 1 | 1 | first half | 0 | 0 |
+| INJ (rises on the falling edge) | 0 | second half | 1 | 1 | 1 | 1 | 1 | 0 |
 | CMP | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
 
 A calibration frame is the same frame with INJ held at 0 and COND drawing
 2 uA from PD in slots 7 and 0, so that the reset ends at the level of a lit
 reset and the comparator is trimmed at the common mode of a decision at the
 trip. Frame 0 is a warm-up, frames 1 to 6 decide one trim bit each, most
-significant first, and READY rises with the decision of frame 7.
+significant first, and READY rises with the decision of frame 7. HALF is high
+through frames 0 to 6 and low in normal frames and while EN is low. It adds
+half a trim step to the comparator's strobes during the search, so that the
+search rounds instead of truncating.
 
 ## Results
 
@@ -176,7 +184,8 @@ model/cesint_model.sv integrates the photocurrent and the set-point charge on
 C_node. COL follows PD with the follower's gain and an 8 ns lag, never drops
 below COL's floor, and falls no faster than I_sink / C_col. A and B are held
 with kT/C noise, shot noise is added while the node integrates, and the
-comparator decides A - B + offset - (code - 31.5) step + noise > 0. The
+comparator decides A - B + offset - (code - 32) step + noise > 0, with half
+a step added while HALF is high, which makes the search round. The
 model bench (scripts/model_bench.py, a command bench) takes its parameters
 from block runs at the same corner: the extracted core's front end for the
 gain, reset levels, lag, sink current and capacitances, the noise bench for
@@ -206,8 +215,8 @@ parts whose raw offsets are drawn with a 5 mV sigma, with noise.
 
 These figures are from the model bench in `make datasheet` and match the CI
 run in the results table. The model differs from the
-transistors where you would look for it: its trim term rounds (code - 31.5)
-while the transistor search truncates (see the known limitations), its
+transistors where you would look for it: its search rounds with HALF while
+the transistor search still truncates (see the known limitations), its
 comparator offset and step come from the leaf schematics, without the 95 fF
 of wiring that the extracted core adds on XP and XN, its mV per uA is the
 DC secant gain (2 to 3% under the whole bench's transient slope), and it has
@@ -221,8 +230,8 @@ both command benches of signoff/cesint.toml:
 
 | Bench | What it does | Figure |
 |---|---|---|
-| logic | cesint_ctrl around cesint_model with known offsets: none, one step, alternating bits, both ends of the trim range and 4.5 steps beyond each, steps of 0.8 and 1.4 mV, and one noisy case; EN pulses of one to three edges, a fall in mid-calibration, EN rising while CLK is high, a fall while INJ is high; photocurrents from 0 to 50 uA on both sides of the trip. Every pin is checked against the frame table in each half slot. | failures |
-| logic_reset | every input starts unknown and DEC stays unknown until the comparator's first strobe; every output bit is checked after reset and at every change | unknown_outputs |
+| logic | cesint_ctrl around cesint_model with known offsets: none, one step, alternating bits, both ends of the trim range and 4.5 steps beyond each, steps of 0.8 and 1.4 mV, and one noisy case; EN pulses of one to three edges, a fall in mid-calibration, EN rising while CLK is high, a fall while INJ is high; photocurrents from 0 to 50 uA on both sides of the trip. Every pin, HALF included, is checked against the frame table in each half slot. A search without HALF's half step ends one code low, which the bench catches. | failures |
+| logic_reset | every input starts unknown and DEC stays unknown until the comparator's first strobe; every output bit, HALF included, is checked after reset and at every change | unknown_outputs |
 
 flow/run.sh takes cesint_ctrl through the kit's stock OpenROAD flow
 (OpenROAD-flow-scripts in $FLOW_HOME, platform sky130hd): synthesis, floor
@@ -265,11 +274,12 @@ These hold no binding row back, so they are not on signoff/pending.
 - The trim units are mult copies, which share one mismatch draw, so the
   mismatch run overstates the error of the high bits. That is a pessimism of
   the run, not an unmet figure.
-- The search truncates rather than rounds: the fixed half-unit imbalance
-  between the two trim arrays shifts calibration and decision strobes alike,
-  so the residual lies between 0 and 1 step, one-sided, and the offsets of
-  the mismatch run sit between -1.72 and -0.15 mV. A half unit switched by
-  INJB, present only in calibration strobes, would make it round.
+- On the transistors the search truncates rather than rounds: the fixed
+  half-unit imbalance between the two trim arrays shifts calibration and
+  decision strobes alike, so the residual lies between 0 and 1 step,
+  one-sided, and the offsets of the mismatch run sit between -1.72 and
+  -0.15 mV. The logic drives HALF high through the calibration frames, and
+  the model rounds with it, but HALF drives no device in cesint_core yet.
 - At slow with VSP = 0.8 V the set-point switch does not pass VSP within
   the window, and the trip sits 14% under Csp VSP / T (make datasheet). At
   0.94 V, the value that every bench uses, and up to 1.1 V the trip follows
@@ -315,7 +325,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells (pixel, setpoint, sink, sampler, comparator, trim_array, driver); trim_array.sch is written by trim_array.py, the others are kept by hand |
+| xschem/ | leaf cells (pixel, setpoint, sink, sampler, comparator, trim_array, driver, delay_rise); trim_array.sch is written by trim_array.py, the others are kept by hand |
 | layout/ | the Magic script that draws cesint_core, and the set point alone for the bench's reference charge |
 | spice/ | cesint_core and cesint levels, the d_cosim and gate-netlist wrappers of the logic |
 | rtl/, synth/ | cesint_ctrl in SystemVerilog, its Makefile fragment and Yosys script |

@@ -40,7 +40,8 @@ or the follower's gain.
 
 A frame is 8 clock periods. RST holds the node in reset in slots 7 and 0;
 S1 holds A 25 ns after RST falls and S2 holds B four clock periods later, on
-falling clock edges; INJ lifts the node by Csp VSP / C_node from slot 2; the
+falling clock edges; on the edge that holds A, S2 closes and then INJ lifts
+the node by Csp VSP / C_node, and INJ falls when the reset starts; the
 comparator decides in slot 6, and ABOVE takes the decision at the next
 frame's first edge. EN is synchronised in two gated clock cycles; the first
 frame starts 110 ns after EN rises, frame 0 warms up, frames 1 to 6 decide
