@@ -1,7 +1,7 @@
 # cesint crossings
 
 CROSSINGS := ss_hot,ff_cold_low_supply,ff_hot_low_supply,tt_high_passives,tt_low_passives,sf_cold_low_supply,sf_hot_low_supply,fs_cold_low_supply,fs_hot_low_supply,sf_hot_high_supply
-CROSSING_BENCHES := follower linearity core_offset comparator history trim powerdown whole
+CROSSING_BENCHES := follower linearity core_offset comparator history trim powerdown switch_order whole
 CROSSINGS_OUT := $(BUILD)/crossings
 CROSSINGS_SIM := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
   --samples 0 -j 6 --out $(CROSSINGS_OUT)

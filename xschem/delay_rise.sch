@@ -7,7 +7,7 @@ S {}
 E {}
 T {delay_rise: inverter pair that delays rising edges} -100 -260 0 0 0.5 0.5 {}
 T {MN1 3 um long: MID falls slowly,
-so OUT rises 0.6 to 1.7 ns late
+so OUT rises 0.6 to 1.8 ns late
 over the corners; MP1 pulls MID
 up at once, so OUT falls with
 two gate delays} -60 -220 0 0 0.2 0.2 {}
@@ -103,7 +103,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 60 0 1 {name=l5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 190 0 0 {name=MC1
-W=1.5
+W=2
 L=1
 nf=1
 mult=1
