@@ -7,11 +7,12 @@ S {}
 E {}
 T {delay_rise: inverter pair that delays rising edges} -100 -260 0 0 0.5 0.5 {}
 T {MN1 3 um long: MID falls slowly,
-so OUT rises 0.6 to 1.8 ns late
-over the corners; MP1 pulls MID
-up at once, so OUT falls with
-two gate delays} -60 -220 0 0 0.2 0.2 {}
-T {MC1 gate, about 13 fF, loads
+so S2 closes 0.6 to 1.8 ns after
+S1 opens over the corners and
+crossings; MP1 pulls MID up at
+once, so OUT falls with two gate
+delays} -60 -220 0 0 0.2 0.2 {}
+T {MC1 gate, about 17 fF, loads
 MID, so the delay rests on
 devices rather than wiring} 340 -220 0 0 0.2 0.2 {}
 N -100 -120 120 -120 {lab=VDD}
