@@ -20,7 +20,8 @@ xdhalf VDD VSS HALF_L HALF HALFB driver
 
 * S2 closes after S1 opens
 * S1 opens and S2 closes on one clock edge; delay_rise holds S2's closing
-* back by 0.6 ns or more, so A is never held with B's capacitor on COL.
+* back, by 0.58 ns or more in the switch_order bench, so A is never held
+* with B's capacitor on COL.
 xly2 VDD VSS S2_L S2_D delay_rise
 xds2 VDD VSS S2_D S2 S2B driver
 

@@ -8,8 +8,8 @@ E {}
 T {delay_rise: inverter pair that delays rising edges} -100 -260 0 0 0.5 0.5 {}
 T {MN1 3 um long: MID falls slowly,
 so S2 closes 0.6 to 1.8 ns after
-S1 opens over the corners and
-crossings; MP1 pulls MID up at
+S1 opens (switch_order bench,
+corners and crossings); MP1 pulls MID up at
 once, so OUT falls with two gate
 delays} -60 -220 0 0 0.2 0.2 {}
 T {MC1 gate, about 17 fF, loads

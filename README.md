@@ -59,8 +59,10 @@ corner. Integration starts when RST falls at 50 ns. On the falling edge at
 75 ns S1 opens and holds A, once COL has settled to its lag behind the ramp,
 then S2 closes, then INJ takes BP from VSS to VSP, which lifts PD by
 Csp VSP / C_node. The drivers set that order: delay_rise holds S2's closing
-back by 0.6 to 1.8 ns over the corners, so A is never held with B's
-capacitor on COL, and the set-point step settles for the whole window. B is
+back by 0.6 to 1.8 ns over the corners and crossings (the switch_order
+bench on the extracted core, drivers from their schematics), so A is never
+held with B's capacitor on COL, and the set-point step settles for the
+whole window. B is
 held at 275 ns and INJ falls when the reset starts at 350 ns. The comparator
 decides in slot 6, and ABOVE takes the decision at the next frame's first
 edge.
