@@ -26,7 +26,9 @@ rs1 his s1 100
 rs1b los s1b 100
 rs2 his s2 100
 rs2b los s2b 100
+rinj los inj 100
 rinjb his injb 100
+rhold his hold 100
 rcmp los cmp 100
 rcmpb his cmpb 100
 rt0 los trim0 100
@@ -41,7 +43,7 @@ xpd pd 0 photodiode
 iph pd 0 2u
 cdec dec 0 2f
 
-xdut vdd 0 pd ibias vsp rst clr sel cond condb ben benb s1 s1b s2 s2b injb
+xdut vdd 0 pd ibias vsp rst clr sel cond condb ben benb s1 s1b s2 s2b inj injb hold
 + cmp cmpb trim0 trim1 trim2 trim3 trim4 trim5 dec cesint_core
 
 .control

@@ -58,8 +58,8 @@ vlev lev 0 dc 0
 biph pd 0 i = 1e-6*(v(iabs) + v(mask)*(v(cen) + v(step)*v(lev)))
 
 * set-point charge on a held node
-xdq vdd 0 injl injq injbq driver
-xspq vdd 0 pdq vsp injbq setpoint
+xdq vdd 0 injl injq injbq holdq driver_bbm
+xspq vdd 0 pdq vsp injq injbq holdq setpoint
 vheld held 0 {vheld}
 vqsp held pdq 0
 

@@ -54,8 +54,10 @@ xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
 * set-point capacitance
 * a second setpoint with BP held at VSS, its PD driven like the node
 vpdq pdq 0 {vpd} ac 1
-rinjq his injbq 100
-xspq vdd 0 pdq vsp injbq setpoint
+rinjq los injq 100
+rinjbq his injbq 100
+rholdq his holdq 100
+xspq vdd 0 pdq vsp injq injbq holdq setpoint
 
 * simulation temperature, for kT
 btemp tempc 0 v = temper

@@ -11,11 +11,18 @@
 .param frame = 400n
 .param vsp = 0.94
 .param vheld = 1.0
+
+* decisions at 1.2 and 0.8 times the set point, 2 uA at VSP = 0.94 V
+.param iset = {2.0*vsp/0.94}
+.param ihi = {1.2*iset}
+.param ilo = {0.8*iset}
 .func tf(k) {tstart + k*frame - 45n}
 .func tr(k) {tstart + k*frame + 51n}
 .csparam tstart = tstart
 .csparam frame = frame
 .csparam vdd = vdd
+.csparam ihi = ihi
+.csparam ilo = ilo
 
 * supplies
 vdd vdd 0 {vdd}
@@ -28,20 +35,23 @@ ven ens 0 pwl(0 0 1000n 0 1000.5n {vdd})
 ren ens en 100
 
 * set point and bias
+* VSP through 1 kOhm with 1 nF of decoupling at the pin, the source that
+* the datasheet allows: the 0.4 pC a frame then moves the pin 0.4 mV
 vvsp vsps 0 {vsp}
 rvsp vsps vsp 1k
+cvsp vsp 0 1n
 xbias vddb ibias 0 bias_mirror
 
 * photodiode
-* Current in uA: two frames at 2.4 and two at 1.6 uA, then five frames that
+* Current in uA: two frames at ihi and two at ilo, then five frames that
 * bisect the trip about the centre that those frames set, from +/-4 mV at the
-* sampled difference down to 0.25 mV, then a dark frame, a 50 uA frame and a
-* 1.6 uA frame right after it. The light comes on at 50 ns, once the logic
+* sampled difference down to 0.25 mV, then a dark frame, a 50 uA frame and an
+* ilo frame right after it. The light comes on at 50 ns, once the logic
 * wrapper has left its power-on state; lit from t = 0, PD starts forward
 * biased and d_cosim stalls the transient.
 xpd pd 0 photodiode cpd={cpd}
-vabs iabs 0 pwl(0 0 50n 0 51n 2 1000n 2 1001n 0 {tf(8)} 0 {tf(8)+1n} 2.4 {tf(10)} 2.4 {tf(10)+1n} 1.6
-+ {tf(12)} 1.6 {tf(12)+1n} 0 {tf(18)} 0 {tf(18)+1n} 50 {tf(19)} 50 {tf(19)+1n} 1.6 {tf(20)} 1.6 {tf(20)+1n} 0)
+vabs iabs 0 pwl(0 0 50n 0 51n 2 1000n 2 1001n 0 {tf(8)} 0 {tf(8)+1n} {ihi} {tf(10)} {ihi} {tf(10)+1n} {ilo}
++ {tf(12)} {ilo} {tf(12)+1n} 0 {tf(18)} 0 {tf(18)+1n} 50 {tf(19)} 50 {tf(19)+1n} {ilo} {tf(20)} {ilo} {tf(20)+1n} 0)
 vmask mask 0 pwl(0 0 {tf(12)} 0 {tf(12)+1n} 1 {tf(17)} 1 {tf(17)+1n} 0)
 vcen cen 0 dc 2.0
 vstep step 0 dc 0.00625
@@ -51,10 +61,29 @@ biph pd 0 i = 1e-6*(v(iabs) + v(mask)*(v(cen) + v(step)*v(lev)))
 * set-point charge
 * A second setpoint, driven from the same logic output, into a held node:
 * its charge a frame is the set point that the offset is measured against.
-xdq vdd 0 injl injq injbq driver
-xspq vdd 0 pdq vsp injbq setpoint
+xdq vdd 0 injl injq injbq holdq driver_bbm
+xspq vdd 0 pdq vsp injq injbq holdq setpoint
 vheld held 0 {vheld}
 vqsp held pdq 0
+
+* set-point linearity
+* three more, each from its own VSP source, on a driver of their own
+xdl vdd 0 injl injlin injblin holdlin driver_bbm
+vvlo vslo 0 0.3
+rvlo vslo vsplo 1k
+cvlo vsplo 0 1n
+xsplo vdd 0 pdlo vsplo injlin injblin holdlin setpoint
+vqlo held pdlo 0
+vvmid vsmid 0 0.94
+rvmid vsmid vspmid 1k
+cvmid vspmid 0 1n
+xspmid vdd 0 pdmid vspmid injlin injblin holdlin setpoint
+vqmid held pdmid 0
+vvhi vshi 0 1.5
+rvhi vshi vsphi 1k
+cvhi vsphi 0 1n
+xsphi vdd 0 pdhi vsphi injlin injblin holdlin setpoint
+vqhi held pdhi 0
 
 * receiver and logic
 xdut vdd 0 pd ibias vsp rstl clrl sell condl benl s1l s2l injl cmpl
@@ -69,7 +98,7 @@ cabove above 0 20f
 .control
 set num_threads=1
 save v(en) v(ready) v(above) v(dec) v(xdut.rst) v(xdut.s1) v(xdut.s2) v(xdut.xcore.a) v(xdut.xcore.b) i(vqsp)
-+ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vqlo) i(vqmid) i(vqhi) v(vsp) v(xdut.xcore.xsp_bp)
 let half = vdd/2
 let tcentre = tstart + 11*frame + 300e-9
 let tend = tstart + 20*frame + 60e-9
@@ -91,8 +120,8 @@ while k < 12
   end
   let k = k + 1
 end
-let centre = 1.6 - 0.8*dl/(dh - dl)
-let stepua = 0.5e-3*0.8/(dh - dl)
+let centre = ilo - (ihi - ilo)*dl/(dh - dl)
+let stepua = 0.5e-3*(ihi - ilo)/(dh - dl)
 echo "centre_ua = $&centre"
 echo "search_step_ua = $&stepua"
 alter vcen dc = $&centre
@@ -155,11 +184,25 @@ if ts2 > ts1
   end
 end
 
-* set-point charge, frame 8
-let tqa = t8 + 80e-9
+* set-point charge, frame 8, from the reset's end to before B's hold
+let tqa = t8 + 55e-9
 let tqb = t8 + 250e-9
 meas tran qin integ i(vqsp) from=$&tqa to=$&tqb
 let qsp = -qin*1e12
+meas tran qinlo integ i(vqlo) from=$&tqa to=$&tqb
+meas tran qinmid integ i(vqmid) from=$&tqa to=$&tqb
+meas tran qinhi integ i(vqhi) from=$&tqa to=$&tqb
+let qlo = -qinlo*1e12
+let qmid = -qinmid*1e12
+let qhi = -qinhi*1e12
+
+* BP against VSP at B's hold, last search frame
+* the extracted core names the set point's BP xsp_bp
+let tbp = tstart + 16*frame + 274e-9
+meas tran vspb find v(vsp) at=$&tbp
+meas tran bpb find v(xdut.xcore.xsp_bp) at=$&tbp
+let bpdrop = (vspb - bpb)*1e3
+echo "bp_drop_mv = $&bpdrop"
 
 * trim code
 let tcode = tend - 5e-9
@@ -193,6 +236,9 @@ end
 
 * frame table for the post script
 echo "qsp_pc $&qsp" > frames.txt
+echo "qsp_ref 0.94 $&qmid" >> frames.txt
+echo "qsp_at 0.3 $&qlo" >> frames.txt
+echo "qsp_at 1.5 $&qhi" >> frames.txt
 if window > 0
   echo "window_ns $&window" >> frames.txt
 end
@@ -208,11 +254,11 @@ while k < 20
   let iph = 0
   set kind = warm
   if k > 7
-    let iph = 2.4
+    let iph = ihi
     set kind = decide_hi
   end
   if k > 9
-    let iph = 1.6
+    let iph = ilo
     set kind = decide_lo
   end
   if k > 11
@@ -230,7 +276,7 @@ while k < 20
     set kind = overload
   end
   if k > 18
-    let iph = 1.6
+    let iph = ilo
     set kind = recover_lo
   end
   echo "$&k $kind $&iph $&delta $&vab" >> frames.txt

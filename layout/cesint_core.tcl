@@ -167,35 +167,38 @@ set ::left 0.5
 
 # set point at the far left, so BP stays away from A and B
 proc setpoint {} {
-    global nfet plvt
+    global nfet nlvt plvt
     mim xsp.CSP 14 14 9 58 180
-    mos xsp.MSG $nfet 1 0.15 1 6 32
-    mos xsp.MSV $plvt 1 0.35 1 11 32
+    mos xsp.MSN $nlvt 8 0.15 1 3.5 32
+    mos xsp.MSP $plvt 12 0.35 2 8.5 32
+    mos xsp.MSG $nfet 1 0.15 1 13.5 32
 
-    # INJB to the left edge
-    set g1 [gate xsp.MSG t 38.4]
-    set g2 [gate xsp.MSV t 38.4]
-    hwire m2 38.4 $::left $g2
-    pin INJB m2 $::left 38.4
+    # gates to the left edge, above the sampler's tracks
+    foreach {d y p} {xsp.MSN 38.4 INJ xsp.MSP 41.4 INJB xsp.MSG 42.0 HOLD} {
+        set g [gate $d t $y]
+        hwire m2 $y $::left $g
+        pin $p m2 $::left $y
+    }
 
     # BP up to the bottom plate
-    via1 [sd xsp.MSG 1] 32.25
-    via1 [sd xsp.MSV 0] 32.25
-    hwire m2 32.25 [sd xsp.MSG 1] [sd xsp.MSV 0]
-    via2 8.5 32.25
-    vwire m3 8.5 32.25 51.2 0.4
-    inner BP m3 8.5 40
+    foreach {d k} {xsp.MSN 0 xsp.MSP 1 xsp.MSG 1} {via1 [sd $d $k] 32.25}
+    hwire m2 32.25 [sd xsp.MSN 0] [sd xsp.MSG 1]
+    via2 11.0 32.25
+    vwire m3 11.0 32.25 51.2 0.4
+    inner BP m3 11.0 40
 
     # VSP from the left edge
-    via1 [sd xsp.MSV 1] 31.75
-    hwire m2 31.75 $::left [sd xsp.MSV 1]
+    foreach {d k} {xsp.MSN 1 xsp.MSP 0 xsp.MSP 2} {via1 [sd $d $k] 31.75}
+    hwire m2 31.75 $::left [sd xsp.MSP 2]
     pin VSP m2 $::left 31.75
 
     # supplies
     tie xsp.MSG 0
+    via1 [ring xsp.MSN r] 31.0
     via1 [ring xsp.MSG l] 31.0
-    via1 [ring xsp.MSV l] 33.0
-    via1 [ring xsp.MSV r] 33.0
+    via1 [ring xsp.MSG r] 31.0
+    via1 [ring xsp.MSP l] 33.0
+    via1 [ring xsp.MSP r] 33.0
 }
 
 # pixel under Cint, follower drains and reset switch on VDD
@@ -1091,9 +1094,9 @@ if {[catch {
     cellname create setpoint
     load setpoint
     setpoint
-    hwire m2 33.0 $::left [ring xsp.MSV r]
+    hwire m2 33.0 $::left [ring xsp.MSP r]
     pin VDD m2 $::left 33.0 power
-    hwire m2 31.0 $::left [ring xsp.MSG l]
+    hwire m2 31.0 $::left [ring xsp.MSG r]
     pin VSS m2 $::left 31.0 ground
     pin PD m4 9 58
     select top cell

@@ -8,9 +8,11 @@ import sys
 
 COLUMNS = ("frame", "kind", "iph_ua", "delta_v", "above")
 CONSTANTS = ("qsp_pc", "window_ns")
+CHARGES = ("qsp_ref", "qsp_at")
 KINDS = ("warm", "decide_hi", "decide_lo", "overload", "recover_lo", "dark", "stair", "search")
 FIGURES = ("wrong_decisions", "overload_errors", "recovery_errors", "offset_mv", "offset_signed_mv",
-           "reversals", "trip_ua", "setpoint_ua", "mv_per_ua", "dark_delta_mv")
+           "reversals", "trip_ua", "setpoint_ua", "mv_per_ua", "dark_delta_mv",
+           "trip_err_pct", "trip_err_signed_pct", "qsp_linearity_pct")
 DEFAULT_FIGURES = ",".join(name for name in FIGURES if name != "trip_ua")
 
 
@@ -28,8 +30,19 @@ def number(text, where):
     return value
 
 
+def read_charge(fields, where):
+    """A set-point charge line: kind, VSP in volts, charge in pC, both positive"""
+    if len(fields) != 3:
+        raise FrameError(f"{where}: {fields[0]} needs a VSP and a charge")
+    vsp = number(fields[1], where)
+    charge = number(fields[2], where)
+    if vsp <= 0 or charge <= 0:
+        raise FrameError(f"{where}: VSP and charge must be positive")
+    return vsp, charge
+
+
 def read_frames(path):
-    """Constants (set-point charge, window) and the frame rows"""
+    """Constants (set-point charge, window, charges at other VSP) and the frame rows"""
     if not os.path.isfile(path):
         raise FrameError(f"no frame table at {path}")
     with open(path) as handle:
@@ -40,6 +53,15 @@ def read_frames(path):
     constants = {}
     while lines and tuple(lines[0][1]) != COLUMNS:
         number_, fields = lines.pop(0)
+        if fields and fields[0] in CHARGES:
+            point = read_charge(fields, f"{path}: line {number_}")
+            if fields[0] == "qsp_ref":
+                if "qsp_ref" in constants:
+                    raise FrameError(f"{path}: line {number_} repeats qsp_ref")
+                constants["qsp_ref"] = point
+            else:
+                constants.setdefault("qsp_at", []).append(point)
+            continue
         if len(fields) != 2 or fields[0] not in CONSTANTS or fields[0] in constants:
             raise FrameError(f"{path}: line {number_} is neither a constant nor the header")
         constants[fields[0]] = number(fields[1], f"{path}: line {number_}")
@@ -50,6 +72,8 @@ def read_frames(path):
         raise FrameError(f"{path}: missing {', '.join(missing)}")
     if constants["qsp_pc"] <= 0 or constants["window_ns"] <= 0:
         raise FrameError(f"{path}: set-point charge and window must be positive")
+    if ("qsp_ref" in constants) != ("qsp_at" in constants):
+        raise FrameError(f"{path}: qsp_ref and qsp_at come together")
 
     # frames
     rows = []
@@ -162,11 +186,19 @@ def find_flip(stair, vdd):
     return stair[first_high - 1], stair[first_high], reversals
 
 
+def linearity(reference, points):
+    """Worst departure of Q/VSP from its value at the reference VSP, percent"""
+    per_volt = reference[1] / reference[0]
+    return max(abs(charge / vsp / per_volt - 1) for vsp, charge in points) * 100
+
+
 def evaluate(table, vdd):
     """Figures of one run; the staircase ones are left out, with the reason, when it has no flip"""
     constants, rows = table
     wrong, overload, recovery = count_wrong(rows, vdd)
     figures = {"wrong_decisions": wrong, "overload_errors": overload, "recovery_errors": recovery}
+    if "qsp_ref" in constants:
+        figures["qsp_linearity_pct"] = linearity(constants["qsp_ref"], constants["qsp_at"])
     darks = [r for r in rows if r["kind"] == "dark"]
     if darks:
         figures["dark_delta_mv"] = darks[-1]["delta_v"] * 1e3
@@ -188,7 +220,10 @@ def evaluate(table, vdd):
         return figures
     trip = 0.5 * (low["iph_ua"] + high["iph_ua"])
     offset = (trip - setpoint) * per_ua
+    error = (trip - setpoint) / setpoint * 100
     figures.update({
+        "trip_err_pct": abs(error),
+        "trip_err_signed_pct": error,
         "offset_mv": abs(offset),
         "offset_signed_mv": offset,
         "reversals": reversals,

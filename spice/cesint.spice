@@ -13,12 +13,12 @@ xdclr VDD VSS CLR_L CLR clrb driver
 xdsel VDD VSS SEL_L SEL selb driver
 xdcnd VDD VSS COND_L COND CONDB driver
 xdben VDD VSS BEN_L BEN BENB driver
-xdinj VDD VSS INJ_L INJ INJB driver
+xdinj VDD VSS INJ_L INJ INJB HOLD driver_bbm
 xdcmp VDD VSS CMP_L CMP CMPB driver
 xds1 VDD VSS S1_L S1 S1B driver
 xds2 VDD VSS S2_L S2 S2B driver
 
-xcore VDD VSS PD IBIAS VSP RST CLR SEL COND CONDB BEN BENB S1 S1B S2 S2B INJB
+xcore VDD VSS PD IBIAS VSP RST CLR SEL COND CONDB BEN BENB S1 S1B S2 S2B INJ INJB HOLD
 + CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC cesint_core
 
 .ends

@@ -1,11 +1,11 @@
 * cesint core
 
-.subckt cesint_core VDD VSS PD IBIAS VSP RST CLR SEL COND CONDB BEN BENB S1 S1B S2 S2B INJB
+.subckt cesint_core VDD VSS PD IBIAS VSP RST CLR SEL COND CONDB BEN BENB S1 S1B S2 S2B INJ INJB HOLD
 + CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC
 
 * pixel, set point and bias
 xpix VDD VSS PD RST CLR SEL COL SNK pixel
-xsp VDD VSS PD VSP INJB setpoint
+xsp VDD VSS PD VSP INJ INJB HOLD setpoint
 xsnk VDD VSS IBIAS BEN BENB COND SNK PD PB CONDB sink
 
 * double sampler

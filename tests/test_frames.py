@@ -201,3 +201,50 @@ def test_bracket_counts_zeros_above_the_lowest_one(order):
     rows = [row(2.0, 0.0), row(2.02, 0.0), row(2.01, 1.8), row(2.03, 1.8), row(2.005, 0.0)][::order]
     low, high, reversals = frames.find_bracket(rows, VDD)
     assert (low["iph_ua"], high["iph_ua"], reversals) == (2.005, 2.01, 1)
+
+
+# set-point charge per volt and the trip in percent
+
+@pytest.mark.parametrize("name,worst", [("frames_charges_high_worst.txt", 2.0), ("frames_charges_low_worst.txt", 2.0),
+                                        ("frames_charges_flat.txt", 1.0)])
+def test_charge_linearity_takes_the_worst(name, worst):
+    assert evaluate(name)["qsp_linearity_pct"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_charge_linearity_needs_its_lines():
+    assert "qsp_linearity_pct" not in evaluate("frames_flip_at_14.txt")
+
+
+@pytest.mark.parametrize("name", ["frames_charges_no_ref.txt", "frames_charges_short.txt",
+                                  "frames_charges_negative.txt", "frames_charges_two_refs.txt"])
+def test_garbled_charges_fail(name):
+    with pytest.raises(frames.FrameError):
+        frames.read_frames(os.path.join(CASES, name))
+
+
+def test_trip_error_in_percent_of_the_set_point():
+    plus = evaluate("frames_search_plus.txt")
+    assert plus["trip_err_signed_pct"] == pytest.approx(0.546875, abs=1e-5)
+    assert plus["trip_err_pct"] == pytest.approx(0.546875, abs=1e-5)
+    minus = evaluate("frames_search_minus.txt")
+    assert minus["trip_err_signed_pct"] == pytest.approx(-1.015625, abs=1e-5)
+    assert minus["trip_err_pct"] == pytest.approx(1.015625, abs=1e-5)
+
+
+def test_trip_error_follows_the_window():
+    figures = evaluate("frames_flip_at_14_window_400.txt")
+    assert figures["trip_err_signed_pct"] == pytest.approx(100.9375, abs=1e-4)
+
+
+def test_command_prints_charge_linearity():
+    result = run(os.path.join(CASES, "frames_charges_low_worst.txt"), "--vdd", "1.8",
+                 "--figures", "qsp_linearity_pct,trip_err_pct")
+    assert result.returncode == 0
+    assert "qsp_linearity_pct = 2" in result.stdout
+    assert "trip_err_pct = 0.46875" in result.stdout
+
+
+def test_command_fails_on_garbled_charges():
+    result = run(os.path.join(CASES, "frames_charges_short.txt"), "--vdd", "1.8")
+    assert result.returncode != 0
+    assert result.stdout == ""

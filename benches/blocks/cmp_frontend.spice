@@ -18,7 +18,7 @@ ife fepd 0 2u
 
 * cells
 xfepix vfe 0 fepd ferst 0 fesel fecol fesnk pixel
-xfesp vfe 0 fepd fevsp feinjb setpoint
+xfesp vfe 0 fepd fevsp feinj feinjb fehold setpoint
 xfesnk vfe 0 feibias feben febenb 0 fesnk fepd pb fecondb sink
 xfesam vfe 0 fecol fea feb fes1 fes1b 0 vfe sampler
 
@@ -43,6 +43,8 @@ rfebenb febenbl febenb 1k
 rfecondb fehi fecondb 1k
 rfes1 fehi fes1 1k
 rfes1b felo fes1b 1k
+rfeinj felo feinj 1k
 rfeinjb fehi feinjb 1k
+rfehold fehi fehold 1k
 vfevsp fevspl 0 1.0
 rfevsp fevspl fevsp 1k

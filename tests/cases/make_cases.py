@@ -106,6 +106,23 @@ frames("frames_negative_charge.txt", rise_at_14, constants="qsp_pc -0.4\nwindow_
        comment="set-point charge of the wrong sign")
 frames("frames_falling_slope.txt", rise_at_14, mv_per_ua=-80.0, comment="sampled difference falls with the photocurrent")
 
+# set-point charges at other VSP: 0.42 pC/V at 0.94 V
+charges = "qsp_pc 0.4\nwindow_ns 200\nqsp_ref 0.94 0.3948\n"
+frames("frames_charges_high_worst.txt", rise_at_14, constants=charges + "qsp_at 0.3 0.12348\nqsp_at 1.5 0.6363\n",
+       comment="Q/V 2% low at 0.3 V, 1% high at 1.5 V; linearity 2%")
+frames("frames_charges_low_worst.txt", rise_at_14, constants=charges + "qsp_at 1.5 0.6174\nqsp_at 0.3 0.1260\n",
+       comment="Q/V 2% low at 1.5 V, exact at 0.3 V, in the other order; linearity 2%")
+frames("frames_charges_flat.txt", rise_at_14, constants=charges + "qsp_at 0.3 0.1260\nqsp_at 1.5 0.6363\n",
+       comment="Q/V exact at 0.3 V, 1% high at 1.5 V; linearity 1%")
+frames("frames_charges_no_ref.txt", rise_at_14, constants="qsp_pc 0.4\nwindow_ns 200\nqsp_at 0.3 0.1260\n",
+       comment="charge at 0.3 V without the reference")
+frames("frames_charges_short.txt", rise_at_14, constants=charges + "qsp_at 0.3\n",
+       comment="charge line without its charge")
+frames("frames_charges_negative.txt", rise_at_14, constants=charges + "qsp_at 0.3 -0.126\n",
+       comment="charge of the wrong sign")
+frames("frames_charges_two_refs.txt", rise_at_14, constants=charges + "qsp_ref 0.94 0.3948\nqsp_at 0.3 0.126\n",
+       comment="reference given twice")
+
 # bisection frames
 search("frames_search_plus.txt", 2.0109, "trip 2.0109 uA; bracket 1.5 to 2 units, trip 2.0109375 uA, offset +0.875 mV")
 search("frames_search_minus.txt", 1.9795, "trip 1.9795 uA; bracket -3.5 to -3 units, trip 1.9796875 uA, offset -1.625 mV")
