@@ -129,8 +129,12 @@ if ts2 > ts1
     let window = (ts2 - ts1)*1e9
   end
 end
-meas tran qin integ i(vqsp) from=480n to=650n
-let qsp = -qin*1e12
+* running integral, since meas integ depends on the time step across the
+* switch's edge
+let qrun = integ(i(vqsp))
+meas tran qa find qrun at=480n
+meas tran qb find qrun at=650n
+let qsp = -(qb - qa)*1e12
 
 * frame table for the post script
 echo "qsp_pc $&qsp" > frames.txt

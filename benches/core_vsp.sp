@@ -4,18 +4,26 @@ cesint A against the set-point step
 .include $ROOT/spice/cesint.spice
 
 * frame timing
-* Two receivers alike but for VSP (0 and 1.5 V) run the same frames. Frames
-* 0 and 1 settle with INJ held low; in frame 2 S1 opens, S2 closes and INJ
-* rises on one edge at 75 ns, so the drivers alone set their order.
+* Receivers alike but for VSP (0 and 1.5 V) run the same frames. Frames 0
+* and 1 settle with INJ held low; in frame 2 S1 opens, S2 closes and INJ
+* rises on one edge at 75 ns, so the drivers alone set their order. The step
+* that INJ puts on COL reaches A after its hold too, through about 2.2 fF
+* of wiring to COL and B in the extracted core, which is a gain error
+* common to the set point and the photocurrent. A second pair, whose INJ
+* rises 25 ns after S1 opens, carries that part alone, so that A's hold
+* against the step is judged apart from it.
 .param frame = 400n
 .param tinj = {2*frame + 75n}
 .csparam frame = frame
+.csparam vdd = vdd
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 xbias0 vddb ibias0 0 bias_mirror
 xbias1 vddb ibias1 0 bias_mirror
+xbias2 vddb ibias2 0 bias_mirror
+xbias3 vddb ibias3 0 bias_mirror
 
 * set points through 1 kOhm, 1 nF at each pin
 vvsp0 vsps0 0 0
@@ -24,6 +32,12 @@ cvsp0 vsp0 0 1n
 vvsp1 vsps1 0 1.5
 rvsp1 vsps1 vsp1 1k
 cvsp1 vsp1 0 1n
+vvsp2 vsps2 0 1.5
+rvsp2 vsps2 vsp2 1k
+cvsp2 vsp2 0 1n
+vvsp3 vsps3 0 0
+rvsp3 vsps3 vsp3 1k
+cvsp3 vsp3 0 1n
 
 * frame controls in place of the logic, trim at mid-scale
 * RST high in slots 7 and 0, S1 until 75 ns, S2 from 75 to 275 ns, CMP in
@@ -36,6 +50,8 @@ vs2 s2s 0 pulse(0 {vdd} 75n 0.2n 0.2n 199.8n 400n)
 rs2 s2s s2l 100
 vinj injs 0 pwl(0 0 {tinj} 0 {tinj+0.2n} {vdd} {tinj+275n} {vdd} {tinj+275.2n} 0)
 rinj injs injl 100
+vinjlate injlates 0 pwl(0 0 {tinj+25n} 0 {tinj+25.2n} {vdd} {tinj+275n} {vdd} {tinj+275.2n} 0)
+rinjlate injlates injlatel 100
 vcmp cmps 0 pulse(0 {vdd} 300n 0.2n 0.2n 49.8n 400n)
 rcmp cmps cmpl 100
 vhi his 0 {vdd}
@@ -52,33 +68,49 @@ rt3 los trim3 100
 rt4 los trim4 100
 
 * photodiodes at 2 uA
+xpd3 pd3 0 photodiode
+ipd3 pd3 0 2u
 xpd0 pd0 0 photodiode
 ipd0 pd0 0 2u
 xpd1 pd1 0 photodiode
 ipd1 pd1 0 2u
+xpd2 pd2 0 photodiode
+ipd2 pd2 0 2u
 
 * receivers
 xdut0 vdd 0 pd0 ibias0 vsp0 rstl clrl sell condl benl s1l s2l injl cmpl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec0 cesint
 xdut1 vdd 0 pd1 ibias1 vsp1 rstl clrl sell condl benl s1l s2l injl cmpl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec1 cesint
+xdut2 vdd 0 pd2 ibias2 vsp2 rstl clrl sell condl benl s1l s2l injlatel cmpl
++ trim0 trim1 trim2 trim3 trim4 trim5 dec2 cesint
+xdut3 vdd 0 pd3 ibias3 vsp3 rstl clrl sell condl benl s1l s2l injlatel cmpl
++ trim0 trim1 trim2 trim3 trim4 trim5 dec3 cesint
 cdec0 dec0 0 10f
+cdec3 dec3 0 10f
 cdec1 dec1 0 10f
+cdec2 dec2 0 10f
 
 .control
 set num_threads=1
-save v(xdut0.xcore.a) v(xdut1.xcore.a) v(xdut1.xcore.b) v(xdut1.s1) v(xdut1.s1b) v(xdut1.s2) v(xdut1.s2b)
+save v(xdut0.xcore.a) v(xdut1.xcore.a) v(xdut2.xcore.a) v(xdut3.xcore.a) v(xdut1.s1) v(xdut1.s1b) v(xdut1.s2) v(xdut1.s2b)
 + v(xdut1.inj) v(xdut1.injb) v(xdut1.hold)
 let half = vdd/2
 let tend = 3*frame
 tran 0.5n $&tend
 
-* A held, frame 2
+* A held, frame 2: VSP = 1.5 V against 0 V, less the same with the late step
 let ta = 2*frame + 270e-9
 meas tran a0 find v(xdut0.xcore.a) at=$&ta
 meas tran a1 find v(xdut1.xcore.a) at=$&ta
-let amv = abs(a1 - a0)*1e3
+meas tran a2 find v(xdut2.xcore.a) at=$&ta
+meas tran a3 find v(xdut3.xcore.a) at=$&ta
+let amv = abs((a1 - a0) - (a2 - a3))*1e3
+let athrough = abs(a2 - a3)*1e3
+let atotal = abs(a1 - a0)*1e3
 echo "a_vsp_mv = $&amv"
+echo "a_feedthrough_mv = $&athrough"
+echo "a_total_mv = $&atotal"
 
 * edge order at the falling edge of frame 2: a TG is open once both of its
 * gates have passed mid-rail, and closed once either has

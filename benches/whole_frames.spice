@@ -185,16 +185,27 @@ if ts2 > ts1
 end
 
 * set-point charge, frame 8, from the reset's end to before B's hold
+* meas integ lost up to 10% of the charge across the switch's edge, with the
+* result depending on the time step, so the charge is read off the running
+* integral of each current instead
 let tqa = t8 + 55e-9
 let tqb = t8 + 250e-9
-meas tran qin integ i(vqsp) from=$&tqa to=$&tqb
-let qsp = -qin*1e12
-meas tran qinlo integ i(vqlo) from=$&tqa to=$&tqb
-meas tran qinmid integ i(vqmid) from=$&tqa to=$&tqb
-meas tran qinhi integ i(vqhi) from=$&tqa to=$&tqb
-let qlo = -qinlo*1e12
-let qmid = -qinmid*1e12
-let qhi = -qinhi*1e12
+let qrun = integ(i(vqsp))
+let qrunlo = integ(i(vqlo))
+let qrunmid = integ(i(vqmid))
+let qrunhi = integ(i(vqhi))
+meas tran qa find qrun at=$&tqa
+meas tran qb find qrun at=$&tqb
+meas tran qalo find qrunlo at=$&tqa
+meas tran qblo find qrunlo at=$&tqb
+meas tran qamid find qrunmid at=$&tqa
+meas tran qbmid find qrunmid at=$&tqb
+meas tran qahi find qrunhi at=$&tqa
+meas tran qbhi find qrunhi at=$&tqb
+let qsp = -(qb - qa)*1e12
+let qlo = -(qblo - qalo)*1e12
+let qmid = -(qbmid - qamid)*1e12
+let qhi = -(qbhi - qahi)*1e12
 
 * BP against VSP at B's hold, last search frame
 * the extracted core names the set point's BP xsp_bp

@@ -6,13 +6,17 @@ V {}
 S {}
 E {}
 T {driver_bbm: break-before-make drive of the set-point switches} -100 -340 0 0 0.5 0.5 {}
-T {HOLD falls as soon as IN rises, and rises
-only once INJ is low: pfets L 0.5 hold it
-back 0.15 to 0.45 ns after the gate opens} 260 -300 0 0 0.2 0.2 {}
+T {MN1 0.42/4 delays the make edge alone:
+HOLD falls 0.65 to 1.4 ns after IN, once
+S1 has opened, so that BP moves only
+after A is held} -100 -300 0 0 0.2 0.2 {}
+T {HOLD rises only once INJ is low: pfets
+L 0.5 hold it back 0.15 to 0.45 ns after
+the gate opens} 260 -300 0 0 0.2 0.2 {}
 T {the gate closes only once HOLD is low:
-weak pfets (0.42/0.8) set the make edge,
-1.0 ns after IN at tt, 0.6 to 1.9 ns over
-the corners, after S2 has closed} 560 -300 0 0 0.2 0.2 {}
+weak pfets (0.42/0.8) close it 0.5 to
+1.6 ns after HOLD falls, 1.2 to 3.2 ns
+after IN over the corners} 560 -300 0 0 0.2 0.2 {}
 T {INJB first, INJ last, so HOLD's
 NOR waits for both halves to open;
 pfet L 0.25 for power-down leakage} 880 -300 0 0 0.2 0.2 {}
@@ -23,7 +27,12 @@ N 80 -60 80 60 {lab=IN}
 N 120 -200 120 -90 {lab=VDD}
 N 120 90 120 140 {lab=VSS}
 N 120 -30 120 30 {lab=INB}
-N 120 0 200 0 {lab=INB}
+N 120 0 180 0 {lab=INB}
+N 180 -60 180 60 {lab=INB}
+N 220 -200 220 -90 {lab=VDD}
+N 220 90 220 140 {lab=VSS}
+N 220 -30 220 30 {lab=IND}
+N 220 0 260 0 {lab=IND}
 N 320 -200 320 -150 {lab=VDD}
 N 320 -30 320 30 {lab=HOLD}
 N 320 30 420 30 {lab=HOLD}
@@ -52,7 +61,8 @@ C {devices/ipin.sym} -100 0 0 0 {name=p3 lab=IN}
 C {devices/opin.sym} 1200 0 0 0 {name=p4 lab=INJ}
 C {devices/opin.sym} 1200 80 0 0 {name=p5 lab=INJB}
 C {devices/opin.sym} 1200 160 0 0 {name=p6 lab=HOLD}
-C {devices/lab_pin.sym} 200 0 0 1 {name=l1 lab=INB}
+C {devices/lab_pin.sym} 150 0 0 1 {name=l1 lab=INB}
+C {devices/lab_pin.sym} 260 0 0 1 {name=l27 lab=IND}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l2 lab=HOLD}
 C {devices/lab_pin.sym} 1000 0 0 1 {name=l3 lab=INJB}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l26 lab=MAKE}
@@ -73,7 +83,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 120 -60 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=MN1
 W=0.42
-L=0.15
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,6 +96,36 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 60 0 1 {name=l5 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=MP8
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l28 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN8
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 60 0 1 {name=l29 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -120 0 0 {name=MP2
 W=0.84
 L=0.5
@@ -100,7 +140,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -120 0 0 {name=l6 lab=IN}
+C {devices/lab_pin.sym} 280 -120 0 0 {name=l6 lab=IND}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=l7 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MP3
 W=0.84
@@ -132,7 +172,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 60 0 0 {name=l10 lab=IN}
+C {devices/lab_pin.sym} 280 60 0 0 {name=l10 lab=IND}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l11 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MN3
 W=0.42

@@ -79,9 +79,12 @@ echo "reset_v = $&reset_v"
 echo "col_reset_v = $&col_reset_v"
 set vreset = "$&reset_v"
 
-* charge of the INJ edge at 110 ns
-meas tran qin integ i(vpdx) from=104n to=200n
-let qsp_pc = qin*1e12
+* charge of the INJ edge at 110 ns, off the running integral, since meas
+* integ depends on the time step across the switch's edge
+let qrun = integ(i(vpdx))
+meas tran qa find qrun at=104n
+meas tran qb find qrun at=200n
+let qsp_pc = (qb - qa)*1e12
 let c_sp_pf = qsp_pc/vset
 echo "vsp_v = $&vset"
 echo "qsp_pc = $&qsp_pc"
