@@ -147,10 +147,12 @@ if found gt 0
   let inj_after_s2 = (injclose - s2close)*1e9
   let inj_after_s1 = (injclose - s1open)*1e9
   let hold_to_gate = (injclose - tholdf)*1e9
+  let hold_after_s1 = (tholdf - s1open)*1e9
   echo "s2_after_s1_ns = $&s2_after_s1"
   echo "inj_after_s2_ns = $&inj_after_s2"
   echo "inj_after_s1_ns = $&inj_after_s1"
   echo "hold_to_gate_ns = $&hold_to_gate"
+  echo "hold_after_s1_ns = $&hold_after_s1"
 end
 .endc
 

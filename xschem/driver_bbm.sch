@@ -7,16 +7,17 @@ S {}
 E {}
 T {driver_bbm: break-before-make drive of the set-point switches} -100 -340 0 0 0.5 0.5 {}
 T {MN1 0.42/4 delays the make edge alone:
-HOLD falls 0.65 to 1.4 ns after IN, once
-S1 has opened, so that BP moves only
-after A is held} -100 -300 0 0 0.2 0.2 {}
-T {HOLD rises only once INJ is low: pfets
-L 0.5 hold it back 0.15 to 0.45 ns after
-the gate opens} 260 -300 0 0 0.2 0.2 {}
+HOLD falls only once S1 has opened, so
+that BP moves after A is held (a_vsp
+bench, fast to slow: 0.43 to 0.48 ns
+after S1 opens on the same logic edge)} -100 -300 0 0 0.2 0.2 {}
+T {HOLD rises only once INJ is low;
+pfets L 0.5 hold it back further} 260 -300 0 0 0.2 0.2 {}
 T {the gate closes only once HOLD is low:
-weak pfets (0.42/0.8) close it 0.5 to
-1.6 ns after HOLD falls, 1.2 to 3.2 ns
-after IN over the corners} 560 -300 0 0 0.2 0.2 {}
+weak pfets (0.42/0.8) close it 0.76 to
+1.7 ns after HOLD falls, 1.5 to 2.9 ns
+after S2 closes on the same logic edge
+(a_vsp bench, fast to slow)} 560 -300 0 0 0.2 0.2 {}
 T {INJB first, INJ last, so HOLD's
 NOR waits for both halves to open;
 pfet L 0.25 for power-down leakage} 880 -300 0 0 0.2 0.2 {}
