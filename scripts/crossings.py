@@ -16,6 +16,7 @@ RANGE = re.compile(rf"^(\w+)=({NUMBER})\.\.({NUMBER})$")
 SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
 SEE = re.compile(r"; see \S+$")
 MORE = re.compile(rf"^(\w+)=({NUMBER}) and \d+ more$")
+RANGE_MORE = re.compile(rf"^(\w+)=({NUMBER})\.\.({NUMBER}) and \d+ more$")
 PRINTED = re.compile(rf"^(\w+) = ({NUMBER})$")
 
 
@@ -51,10 +52,13 @@ def parse_figures(text):
     figures = {}
     cut = False
     for n, piece in enumerate(pieces):
-        match = FIGURE.match(piece) or (MORE.match(piece) if n == len(pieces) - 1 else None)
+        last = n == len(pieces) - 1
+        match = FIGURE.match(piece) or (MORE.match(piece) if last else None)
         if match:
             figures[match.group(1)] = match.group(2)
             cut = cut or piece.endswith(" more")
+        elif last and RANGE_MORE.match(piece):
+            cut = True
         elif not RANGE.match(piece):
             raise CrossingError(f"'{piece}' is not a figure in: {text}")
         # a range was printed more than once in the run: a loop value, not a figure

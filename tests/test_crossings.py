@@ -132,3 +132,21 @@ def test_cut_summary_without_its_run_log_fails():
         crossings.read_log(text, ["trim"], ["warm", "cold"], RUNS)
     with pytest.raises(crossings.CrossingError):
         crossings.read_log(text, ["trim"], ["warm", "cold"])
+
+
+def test_summary_cut_after_a_range_reads_the_run_log():
+    with open(os.path.join(CASES, "sim_cut_range.log")) as handle:
+        text = handle.read()
+    hot_only = "\n".join(line for line in text.splitlines() if not line.startswith("trim cold"))
+    results, _ = crossings.read_log(hot_only, ["trim"], ["hot"], RUNS)
+    hot = results[("trim", "hot")]["figures"]
+    assert hot["vcm_v"] == "0.97"
+    assert hot["range_neg_mv"] == "26.079" and hot["step_mid_mv"] == "0.825"
+    assert "thr_mv" not in hot
+
+
+def test_range_cut_in_mid_summary_fails():
+    with open(os.path.join(CASES, "sim_cut_range.log")) as handle:
+        text = handle.read()
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_log(text, ["trim"], ["hot", "cold"], RUNS)
