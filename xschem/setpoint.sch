@@ -12,14 +12,13 @@ square keeps the edge term small against
 the area term; BP on the bottom plate,
 which it drives} 30 -150 0 0 0.2 0.2 {}
 T {BP to VSP while INJ is high: the lvt pair
-passes 0.3 to 1.5 V; R_on is worst near 0.9 V,
-where both halves are weak, 1.89 kOhm at slow
-(sp_ron bench, drawn set point); the pfet
-carries high VSP} 180 -30 0 1 0.2 0.2 {}
-T {the nfet carries low VSP;
-L 0.15 for its R_on} 540 -30 0 0 0.2 0.2 {}
+passes 0.3 to 1.5 V, the nfet low VSP (L 0.15
+for its R_on), the pfet high VSP; R_on is
+worst near 0.9 V, where both halves are weak,
+1.89 kOhm at slow (sp_ron bench, drawn set
+point)} 640 -40 0 0 0.2 0.2 {}
 T {BP to VSS while HOLD is high; HOLD and the
-gate never conduct together (driver_bbm)} 360 120 0 0 0.2 0.2 {}
+gate never conduct together (driver_bbm)} 440 110 0 0 0.2 0.2 {}
 N -200 -60 0 -60 {lab=PD}
 N 0 -60 0 -30 {lab=PD}
 N 0 30 0 80 {lab=BP}
