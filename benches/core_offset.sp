@@ -59,8 +59,8 @@ vlev lev 0 dc 0
 biph pd 0 i = 1e-6*(v(iabs) + v(mask)*(v(cen) + v(step)*v(lev)))
 
 * set-point charge on a held node
-xdq vdd 0 injl injq injbq driver
-xspq vdd 0 pdq vsp injbq setpoint
+xdq vdd 0 injl injq injbq holdq driver_bbm
+xspq vdd 0 pdq vsp injq injbq holdq setpoint
 vheld held 0 {vheld}
 vqsp held pdq 0
 
@@ -130,8 +130,12 @@ if ts2 > ts1
     let window = (ts2 - ts1)*1e9
   end
 end
-meas tran qin integ i(vqsp) from=460n to=650n
-let qsp = -qin*1e12
+* running integral, since meas integ depends on the time step across the
+* switch's edge
+let qrun = integ(i(vqsp))
+meas tran qa find qrun at=460n
+meas tran qb find qrun at=650n
+let qsp = -(qb - qa)*1e12
 
 * frame table for the post script
 echo "qsp_pc $&qsp" > frames.txt

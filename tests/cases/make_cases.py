@@ -71,6 +71,23 @@ def ramp(name, gain, bend, comment, samples=700, swing=0.7, c_node=2e-12, iph=2e
             handle.write("%.9e %.6f %.6f\n" % row)
 
 
+# set-point charges at other VSP: 0.42 pC/V at 0.94 V
+charges = "qsp_pc 0.4\nwindow_ns 200\nqsp_ref 0.94 0.3948\n"
+search("frames_charges_high_worst.txt", 2.0109, "Q/V 2% low at 0.3 V, 1% high at 1.5 V; linearity 2%",
+       constants=charges + "qsp_at 0.3 0.12348\nqsp_at 1.5 0.6363\n")
+search("frames_charges_low_worst.txt", 2.0109, "Q/V 2% low at 1.5 V, exact at 0.3 V, in the other order; linearity 2%",
+       constants=charges + "qsp_at 1.5 0.6174\nqsp_at 0.3 0.1260\n")
+search("frames_charges_flat.txt", 2.0109, "Q/V exact at 0.3 V, 1% high at 1.5 V; linearity 1%",
+       constants=charges + "qsp_at 0.3 0.1260\nqsp_at 1.5 0.6363\n")
+search("frames_charges_no_ref.txt", 2.0109, "charge at 0.3 V without the reference",
+       constants="qsp_pc 0.4\nwindow_ns 200\nqsp_at 0.3 0.1260\n")
+search("frames_charges_short.txt", 2.0109, "charge line without its charge",
+       constants=charges + "qsp_at 0.3\n")
+search("frames_charges_negative.txt", 2.0109, "charge of the wrong sign",
+       constants=charges + "qsp_at 0.3 -0.126\n")
+search("frames_charges_two_refs.txt", 2.0109, "reference given twice",
+       constants=charges + "qsp_ref 0.94 0.3948\nqsp_at 0.3 0.126\n")
+
 # bisection frames
 search("frames_search_plus.txt", 2.0109, "trip 2.0109 uA; bracket 1.5 to 2 units, trip 2.0109375 uA, offset +0.875 mV")
 search("frames_search_minus.txt", 1.9795, "trip 1.9795 uA; bracket -3.5 to -3 units, trip 1.9796875 uA, offset -1.625 mV")
