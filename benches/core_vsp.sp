@@ -66,6 +66,7 @@ rt1 los trim1 100
 rt2 los trim2 100
 rt3 los trim3 100
 rt4 los trim4 100
+rhalf los halfl 100
 
 * photodiodes at 2 uA
 xpd3 pd3 0 photodiode
@@ -78,13 +79,13 @@ xpd2 pd2 0 photodiode
 ipd2 pd2 0 2u
 
 * receivers
-xdut0 vdd 0 pd0 ibias0 vsp0 rstl clrl sell condl benl s1l s2l injl cmpl
+xdut0 vdd 0 pd0 ibias0 vsp0 rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec0 cesint
-xdut1 vdd 0 pd1 ibias1 vsp1 rstl clrl sell condl benl s1l s2l injl cmpl
+xdut1 vdd 0 pd1 ibias1 vsp1 rstl clrl sell condl benl s1l s2l injl cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec1 cesint
-xdut2 vdd 0 pd2 ibias2 vsp2 rstl clrl sell condl benl s1l s2l injlatel cmpl
+xdut2 vdd 0 pd2 ibias2 vsp2 rstl clrl sell condl benl s1l s2l injlatel cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec2 cesint
-xdut3 vdd 0 pd3 ibias3 vsp3 rstl clrl sell condl benl s1l s2l injlatel cmpl
+xdut3 vdd 0 pd3 ibias3 vsp3 rstl clrl sell condl benl s1l s2l injlatel cmpl halfl
 + trim0 trim1 trim2 trim3 trim4 trim5 dec3 cesint
 cdec0 dec0 0 10f
 cdec3 dec3 0 10f

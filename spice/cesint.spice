@@ -13,7 +13,6 @@ xdclr VDD VSS CLR_L CLR clrb driver
 xdsel VDD VSS SEL_L SEL selb driver
 xdcnd VDD VSS COND_L COND CONDB driver
 xdben VDD VSS BEN_L BEN BENB driver
-xdinj VDD VSS INJ_L INJ INJB HOLD driver_bbm
 xdcmp VDD VSS CMP_L CMP CMPB driver
 xds1 VDD VSS S1_L S1 S1B driver
 xdhalf VDD VSS HALF_L HALF HALFB driver
@@ -24,6 +23,11 @@ xdhalf VDD VSS HALF_L HALF HALFB driver
 * with B's capacitor on COL.
 xly2 VDD VSS S2_L S2_D delay_rise
 xds2 VDD VSS S2_D S2 S2B driver
+
+* INJ behind S2's delay, so that the set point's make edge comes a whole
+* driver_bbm after S2's at every corner
+xlyi VDD VSS INJ_L INJ_D delay_rise
+xdinj VDD VSS INJ_D INJ INJB HOLD driver_bbm
 
 xcore VDD VSS PD IBIAS VSP RST CLR SEL COND CONDB BEN BENB S1 S1B S2 S2B INJ INJB HOLD
 + CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC cesint_core
