@@ -42,7 +42,7 @@ iph pd 0 2u
 cdec dec 0 2f
 
 xdut vdd 0 pd ibias vsp rst clr sel cond condb ben benb s1 s1b s2 s2b injb
-+ cmp cmpb trim0 trim1 trim2 trim3 trim4 trim5 dec cesint_core
++ los cmp cmpb trim0 trim1 trim2 trim3 trim4 trim5 dec cesint_core
 
 .control
 set num_threads=1

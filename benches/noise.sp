@@ -79,8 +79,8 @@ xchn inn 0 sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 mf=1 m=1
 rlp xcnp 0 {rl} noisy=0
 rln xcnn 0 {rl} noisy=0
 xcn vddc 0 inp inn cmpcb pbc xcnp xcnn dnc comparator
-xcntp vddc 0 xcnp los los los los los his tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 trim_array
-xcntn vddc 0 xcnn tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 tcd0 tcd1 tcd2 tcd3 tcd4 tcd5 trim_array
+xcntp vddc 0 xcnp los los los los los los his tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 trim_array
+xcntn vddc 0 xcnn los tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 tcd0 tcd1 tcd2 tcd3 tcd4 tcd5 trim_array
 
 .control
 set num_threads=1

@@ -898,23 +898,27 @@ proc trim_bit {tag x y nx ny s} {
 }
 
 # one trim array beside the comparator, s = 1 on the left (XP, switched by
-# TRB) and -1 on the right (XN, by TRD): bits 5 and 4 in the column next to
-# the comparator, bits 3 to 0 in the outer one; each column's channel
-# carries VSS, X and the switch gates down to the drivers
+# TRB) and -1 on the right (XN, by TRD): bit 5 as two bit-4 cells and bit 4
+# in the column next to the comparator, bits 3 to 0 in the outer one with the
+# half unit beside bit 0; each column's channel carries VSS, X and the
+# switch gates down to the drivers
 proc trim_array {tag s node} {
     set c $::axis
     set edge [expr {$c - $s * ($s > 0 ? 13.2 : 14.0)}]
-    set bot -27.6
+    set bot -32.1
 
-    # column: bits (bit nx ny y), channel lines from the comparator outward
-    set colA {5 8 4 19.5 4 8 2 -13.95}
-    set colB {3 4 2 27.6 2 4 1 8.85 1 2 1 -5.45 0 1 1 -19.55}
+    # column: cells (name bit nx ny y outward shift), channel lines from the
+    # comparator outward
+    set colA {5a 5 8 2 27.6 0 5b 5 8 2 4.3 0 4 4 8 2 -19.0 0}
+    set colB {3 3 4 2 27.6 0 2 2 4 1 8.85 0 1 1 2 1 -5.45 0 0 0 1 1 -19.55 0 h h 1 1 -24.85 9.6}
     set xin $edge
-    foreach col [list $colA $colB] nt [list 2 4] {
+    foreach col [list $colA $colB] {
         set bits {}
-        foreach {b nx ny y} $col {lappend bits $b}
+        foreach {name b nx ny y dx} $col {if {$b ne "h"} {lappend bits $b}}
+        set bits [lsort -integer -unique $bits]
+        set nt [llength $bits]
         set i 0
-        foreach b [lsort -integer $bits] {
+        foreach b $bits {
             set xt($b) [expr {$xin - $s * 0.8 * ($nt - 1 - $i)}]
             incr i
         }
@@ -923,23 +927,29 @@ proc trim_array {tag s node} {
         set xd [expr {$xv - $s * 2.01}]
         set xe [expr {$xd - $s * 2.4}]
         set far $xe
-        foreach {b nx ny y} $col {
+        foreach {name b nx ny y dx} $col {
             set off [expr {($nx - 1) / 2.0 * $::mim_px}]
             set xb [expr {$s > 0 ? $xe - [plate_r] - 0.69 + 0.73 - $off : $xe + $::unit / 2 + 1.65 + 0.73 + $off}]
-            lassign [trim_bit $tag$b $xb $y $nx $ny $s] xg yg xo yo
+            set xb [expr {$xb - $s * $dx}]
+            lassign [trim_bit $tag$name $xb $y $nx $ny $s] xg yg xo yo
             set far [expr {$s > 0 ? min($far, $xb - 0.73 - $off - [plate_l]) : max($far, $xb - 0.73 + $off + [plate_r])}]
 
-            # switch gate to its line, X to the column's X line
-            hwire m2 $yg $xg $xt($b)
-            via2 $xt($b) $yg
-            vwire m3 $xt($b) $bot $yg 0.4
+            # switch gate to its line (the half unit's leaves downward
+            # from the switch), X to the column's X line
+            if {$b eq "h"} {
+                set ::trim($tag,half) [list $xg $yg $xv]
+            } else {
+                hwire m2 $yg $xg $xt($b)
+                via2 $xt($b) $yg
+                vwire m3 $xt($b) $bot $yg 0.4
+                set ::trim($tag,t$b) $xt($b)
+            }
             hwire m2 $yo $xo $xx
             via2 $xx $yo
-            set ::trim($tag,t$b) $xt($b)
 
             # device rings to the VSS line
             foreach d {MBz1 MBz2 MSW} {
-                set d $tag$b.$d
+                set d $tag$name.$d
                 set r [ring $d [expr {$s > 0 ? "r" : "l"}]]
                 set yr [expr {$::dev($d,y) + $::dev($d,ry) - 0.2}]
                 via1 $r $yr
@@ -947,7 +957,7 @@ proc trim_array {tag s node} {
                 via2 $xv $yr
             }
         }
-        set top [expr {[lindex $col 3] + 4.05 * [lindex $col 2] + 1.9}]
+        set top [expr {[lindex $col 4] + 4.05 * [lindex $col 3] + 1.9}]
         vwire m3 $xx $bot $top 0.4
         vwire m3 $xv $bot $top 0.4
         lappend ::trim($tag,x) $xx
@@ -971,8 +981,8 @@ proc trim_drivers {} {
     set c 22.0
     set cols {0 0.84 1 0.84 2 1.68 3 3.36 4 6.72 5 6.72 5 6.72}
     set rows {td -7.0 -15.36 ti -23.2 -31.56}
-    set ych -34.8
-    set ypin -43.6
+    set ych -39.3
+    set ypin -48.1
     foreach {row yp yn} $rows {
         set yo [expr {$yn + 2.915}]
         set yg [expr {$yn + 3.6}]
@@ -1057,6 +1067,15 @@ proc trim_drivers {} {
             vwire m3 $x [expr {$ych - 0.6}] $::trim($tag,bot) 0.4
         }
     }
+    # half unit: HALF from the bottom edge on the left, the right one held off
+    lassign $::trim(xtrp,half) xg yg
+    via2 $xg $yg
+    vwire m3 $xg $ypin $yg 0.4
+    pin HALF m3 $xg $ypin
+    lassign $::trim(xtrn,half) xg yg xv
+    hwire m2 $yg $xg $xv
+    via2 $xv $yg
+
     set xs [concat $::trim(xtrp,vss) $::trim(xtrn,vss)]
     hwire m2 [expr {$ych - 0.6}] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     set xs [expr {$::axis + 13.0}]

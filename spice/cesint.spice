@@ -19,6 +19,6 @@ xds1 VDD VSS S1_L S1 S1B driver
 xds2 VDD VSS S2_L S2 S2B driver
 
 xcore VDD VSS PD IBIAS VSP RST CLR SEL COND CONDB BEN BENB S1 S1B S2 S2B INJB
-+ CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC cesint_core
++ VSS CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC cesint_core
 
 .ends

@@ -50,6 +50,11 @@ def mim(name, x, y, copies):
                  % (KIT, x, y, name, UNIT_UM, UNIT_UM, copies))
 
 
+# chains: (name, units, gate); bit 5 is two chains of bit 4, so the carry
+# from code 31 to 32 compares like with like, and H switches one unit alone
+CHAINS = [("%d" % bit, 2 ** bit, "Q%d" % bit) for bit in range(BITS - 1)] + \
+         [("5a", 2 ** (BITS - 2), "Q5"), ("5b", 2 ** (BITS - 2), "Q5"), ("h", 1, "H")]
+
 # title and notes
 text(-600, -900, "trim_array: 6-bit binary-weighted capacitive trim on one integration node", 0.5)
 text(-600, -840, "Written by xschem/trim_array.py; change the script and run it again.", 0.25)
@@ -59,52 +64,53 @@ text(-600, -765, "In the core the XP array takes TRIM[5:0] and the XN array take
      " puts c units on XN and 63 - c on XP (offset binary).", 0.2)
 text(-600, -740, "The difference is 2c - 63 units: one code moves it by two units, and mid-scale code 32 leaves"
      " one unit on XN, a fixed half step.", 0.2)
-text(-600, -715, "Unit: three %g um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit"
-     " selects it: 0.79 to 0.91 mV a code at the three corners." % UNIT_UM, 0.2)
-text(-600, -690, "The MIM, high at slow and low at fast, offsets part of the rise of I/gm with temperature."
-     " An off nfet bleeds each node between two MIMs to VSS.", 0.2)
-text(-600, -665, "Units are mult copies. They share one mismatch draw, so a mismatch run overstates the"
-     " high bits' error; the trim needs ratio, not matching.", 0.2)
+text(-600, -715, "Unit: %d %g um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit"
+     " selects it." % (SERIES, UNIT_UM), 0.2)
+text(-600, -690, "Every chain is the unit chain repeated, with the same wiring per unit in the layout. Bit 5 is"
+     " two bit-4 chains. H grounds one more unit, half a code step.", 0.2)
+text(-600, -665, "Units within a chain are MF copies. The kit's MIM scales its mismatch by 1/sqrt(MF), so each"
+     " chain still draws the spread of its total; Z1, Z2 and Y are shared within a chain, as drawn.", 0.2)
 
 # ports
-ports = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "X")] + \
+ports = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "X"), ("ipin", "H")] + \
         [("ipin", "D%d" % i) for i in range(BITS)] + [("opin", "Q%d" % i) for i in range(BITS)]
 for number, (kind, net) in enumerate(ports):
     lines.append("C {devices/%s.sym} -560 %g 0 0 {name=p%d lab=%s}" % (kind, -560 + 30 * number, number + 1, net))
 
 # integration node bus
-for bit in range(BITS - 1):
-    wire(400 * bit, -300, 400 * (bit + 1), -300, "X")
+for column in range(len(CHAINS) - 1):
+    wire(400 * column, -300, 400 * (column + 1), -300, "X")
 label(0, -300, "X", False)
 
-# one column a bit
-for bit in range(BITS):
-    x = 400 * bit
-    copies = 2 ** bit
-    text(x + 10, -360, "bit %d, %d unit%s" % (bit, copies, "" if copies == 1 else "s"), 0.25)
+# one column a chain
+for column, (tag, copies, gate) in enumerate(CHAINS):
+    x = 400 * column
+    text(x + 10, -360, "chain %s, %d unit%s" % (tag, copies, "" if copies == 1 else "s"), 0.25)
 
     # series MIMs from X down to Y
-    chain = ["X"] + ["Z%d_%d" % (bit, k) for k in range(1, SERIES)] + ["Y%d" % bit]
+    chain = ["X"] + ["Z%s_%d" % (tag, k) for k in range(1, SERIES)] + ["Y%s" % tag]
     top = -300
     for k in range(SERIES):
         y = -230 + 100 * k
-        mim("C%d_%d" % (k, bit), x, y, copies)
+        mim("C%d_%s" % (k, tag), x, y, copies)
         if k > 0:
             wire(x, top, x, y - 50, chain[k])
             wire(x, y - 50, x, y - 30, chain[k])
             wire(x, y - 50, x + 100, y - 50, chain[k])
-            fet("MB%d_%d" % (k, bit), "nfet_01v8", x + 80, y - 20, None, "VSS", "VSS", "VSS", 0.42, 0.15, copies)
+            fet("MB%d_%s" % (k, tag), "nfet_01v8", x + 80, y - 20, None, "VSS", "VSS", "VSS", 0.42, 0.15, copies)
         else:
             wire(x, top, x, y - 30, chain[k])
         top = y + 30
     y_switch = -230 + 100 * SERIES + 40
     wire(x, top, x, y_switch - 30, chain[-1])
     wire(x, y_switch - 30, x + 20, y_switch - 30, chain[-1])
-    fet("MS%d" % bit, "nfet_01v8_lvt", x, y_switch, None, "Q%d" % bit, "VSS", "VSS", 0.42, 0.35, copies)
+    fet("MS%s" % tag, "nfet_01v8_lvt", x, y_switch, None, gate, "VSS", "VSS", 0.42, 0.35, copies)
 
-    # bit driver, wider for the larger bits so that the gates hold during evaluation
-    width = 0.42 * max(1, copies // 2)
-    y_inv = y_switch + 200
+# bit drivers, wider for the larger bits so that the gates hold during evaluation
+for bit in range(BITS):
+    x = 400 * bit
+    width = 0.42 * max(1, 2 ** bit // 2)
+    y_inv = -230 + 100 * SERIES + 240
     fet("MPI%d" % bit, "pfet_01v8_hvt", x, y_inv, None, "D%d" % bit, "VDD", "VDD", round(2 * width, 2), 0.15)
     fet("MNI%d" % bit, "nfet_01v8", x, y_inv + 100, None, "D%d" % bit, "VSS", "VSS", round(width, 2), 0.15)
     wire(x + 20, y_inv + 30, x + 20, y_inv + 50, "Q%d" % bit)

@@ -50,8 +50,8 @@ RT5 t5s t5 1k
 
 * comparator and its trim arrays, PB from the front end's sink
 XDUT vddc 0 inp inn cmpb pb xp xn dec comparator
-XTRP vddc 0 xp t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_array
-XTRN vddc 0 xn tb0 tb1 tb2 tb3 tb4 tb5 td0 td1 td2 td3 td4 td5 trim_array
+XTRP vddc 0 xp 0 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_array
+XTRN vddc 0 xn 0 tb0 tb1 tb2 tb3 tb4 tb5 td0 td1 td2 td3 td4 td5 trim_array
 CL dec 0 5f
 
 * integration node loads for the tail current, open otherwise

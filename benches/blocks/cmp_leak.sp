@@ -40,8 +40,8 @@ RT5 t1s t5 1k
 * comparator and its trim arrays, PB from the front end's sink
 VPB pbc pb 0
 XDUT vddc 0 inp inn cmpb pbc xp xn dec comparator
-XTRP vddc 0 xp t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_array
-XTRN vddc 0 xn tb0 tb1 tb2 tb3 tb4 tb5 td0 td1 td2 td3 td4 td5 trim_array
+XTRP vddc 0 xp 0 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_array
+XTRN vddc 0 xn 0 tb0 tb1 tb2 tb3 tb4 tb5 td0 td1 td2 td3 td4 td5 trim_array
 CL dec 0 5f
 
 .control
