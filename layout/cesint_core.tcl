@@ -803,13 +803,16 @@ proc comparator {} {
 
 # Trim arrays
 #
-# A unit is three 1.1 um MIM in series: C0 from X to Z1, C1 to Z2, C2 to Y.
-# Bleeds hold Z1 and Z2 near VSS and an lvt switch takes Y to VSS. The 2^i
-# units of bit i are three generator arrays, C0 over C1 over C2, joined by
-# m4 strips down each column and m4 bars between the arrays; each bar leaves
-# on one side through via3, where the bit's devices stand.
+# A unit is two 1.1 um MIM in series: C0 from X to Z1, C1 to Y. A bleed
+# holds Z1 near VSS and an lvt switch takes Y to VSS. The units of a cell
+# are two generator arrays, C0 over C1, joined by m4 strips down each column
+# and m4 bars between the arrays; each bar leaves on one side through via3,
+# where the cell's devices stand.
 # unit side and the generator's array pitch for it
 set ::unit 1.13
+set ::series 2
+set ::chain {x}
+for {set k 1} {$k < $::series} {incr k} {lappend ::chain z$k}
 set ::mim_px [expr {$::unit + 3.06}]
 set ::mim_py [expr {$::unit + 1.6}]
 
@@ -840,8 +843,11 @@ proc trim_bit {tag x y nx ny s} {
 
     # arrays and column strips: top plates up to the bar above, bottom
     # plates down to the bar below
-    foreach k {0 1 2} {
-        set yk [expr {$y + (1 - $k) * $step}]
+    set mid [expr {($::series - 1) / 2.0}]
+    set nets {x}
+    for {set k 1} {$k < $::series} {incr k} {lappend nets z$k}
+    for {set k 0} {$k < $::series} {incr k} {
+        set yk [expr {$y + ($mid - $k) * $step}]
         set cols [bank $tag.C$k $x $yk $nx $ny]
         foreach xc $cols {
             vwire m4 $xc [expr {$yk - $h}] [expr {$yk + $h + 0.8}] 0.52
@@ -853,11 +859,11 @@ proc trim_bit {tag x y nx ny s} {
     set xe [expr {$s > 0 ? [lindex $cols end] + [plate_r] + 0.69 : [lindex $cols 0] - $::unit / 2 - 1.65}]
     set xd [expr {$xe + $s * 2.4}]
 
-    # bars X, Z1, Z2, Y leave through via3
+    # bars X, Z1 and on, Y leave through via3
     set i 0
-    foreach net {x z1 z2 y} {
-        set yb [expr {$y + (1 - $i) * $step + $h + 0.55}]
-        if {$net eq "y"} {set yb [expr {$y - $step - $h - 0.55}]}
+    foreach net [concat $nets y] {
+        set yb [expr {$y + ($mid - $i) * $step + $h + 0.55}]
+        if {$net eq "y"} {set yb [expr {$y - $mid * $step - $h - 0.55}]}
         set bar($net) $yb
         rect m4 [expr {min($x1, $xe)}] [expr {$yb - 0.25}] [expr {max($x2, $xe)}] [expr {$yb + 0.25}]
         via3 $xe $yb
@@ -866,10 +872,10 @@ proc trim_bit {tag x y nx ny s} {
         incr i
     }
 
-    # bleeds on Z1 and Z2, gates tied to their rings
+    # bleeds on the inner nodes, gates tied to their rings
     set nf [expr {$n > 1 ? 2 : 1}]
     set w [expr {$n * 0.42}]
-    foreach net {z1 z2} {
+    foreach net [lrange $nets 1 end] {
         set d $tag.MB$net
         mos $d $nfet $w 0.15 $nf $xd $bar($net)
         for {set k 0} {$k < $nf} {incr k} {
@@ -888,7 +894,8 @@ proc trim_bit {tag x y nx ny s} {
     set xg [gate $d b $yg]
 
     # strips: VSS at the ends, the bar's net in the middle
-    foreach d [list $tag.MBz1 $tag.MBz2 $tag.MSW] net {z1 z2 y} {
+    foreach net [concat [lrange $nets 1 end] y] {
+        set d [expr {$net eq "y" ? "$tag.MSW" : "$tag.MB$net"}]
         tie $d 0
         if {$nf > 1} {tie $d $nf}
         via1 [sd $d 1] $bar($net)
@@ -910,7 +917,7 @@ proc trim_array {tag s node} {
     # column: cells (name bit nx ny y outward shift), channel lines from the
     # comparator outward
     set colA {5a 5 8 2 27.6 0 5b 5 8 2 4.3 0 4 4 8 2 -19.0 0}
-    set colB {3 3 4 2 27.6 0 2 2 4 1 8.85 0 1 1 2 1 -5.45 0 0 0 1 1 -19.55 0 h h 1 1 -24.85 9.6}
+    set colB {3 3 4 2 27.6 0 2 2 4 1 8.85 0 1 1 2 1 -5.45 0 0 0 1 1 -19.55 0 h h 1 1 -21.45 9.6}
     set xin $edge
     foreach col [list $colA $colB] {
         set bits {}
@@ -948,7 +955,7 @@ proc trim_array {tag s node} {
             via2 $xx $yo
 
             # device rings to the VSS line
-            foreach d {MBz1 MBz2 MSW} {
+            foreach d [concat [lmap k [lrange $::chain 1 end] {string cat MB $k}] MSW] {
                 set d $tag$name.$d
                 set r [ring $d [expr {$s > 0 ? "r" : "l"}]]
                 set yr [expr {$::dev($d,y) + $::dev($d,ry) - 0.2}]

@@ -4,7 +4,7 @@ import sys
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "xschem/trim_array.sch"
 BITS = 6
-SERIES = 3
+SERIES = 2
 UNIT_UM = 1.13
 
 KIT = "sky130_fd_pr/"

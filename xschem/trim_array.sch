@@ -9,7 +9,7 @@ T {Written by xschem/trim_array.py; change the script and run it again.} -600 -8
 T {Bit i grounds 2^i units on X while Di is low. Qi is the complement of Di; it drives this array's switches and the inputs of the array on the other node.} -600 -790 0 0 0.2 0.2 {}
 T {In the core the XP array takes TRIM[5:0] and the XN array takes the XP array's Q, so code c puts c units on XN and 63 - c on XP (offset binary).} -600 -765 0 0 0.2 0.2 {}
 T {The difference is 2c - 63 units: one code moves it by two units, and mid-scale code 32 leaves one unit on XN, a fixed half step.} -600 -740 0 0 0.2 0.2 {}
-T {Unit: 3 1.13 um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit selects it.} -600 -715 0 0 0.2 0.2 {}
+T {Unit: 2 1.13 um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit selects it.} -600 -715 0 0 0.2 0.2 {}
 T {Every chain is the unit chain repeated, with the same wiring per unit in the layout. Bit 5 is two bit-4 chains. H grounds one more unit, half a code step.} -600 -690 0 0 0.2 0.2 {}
 T {Units within a chain are MF copies. The kit's MIM scales its mismatch by 1/sqrt(MF), so each chain still draws the spread of its total; Z1, Z2 and Y are shared within a chain, as drawn.} -600 -665 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -560 0 0 {name=p1 lab=VDD}
@@ -60,30 +60,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 100 -120 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 60 -150 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 -150 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -30 0 0 {name=C2_0 model=cap_mim_m3_1 W=1.13 L=1.13 MF=1 spiceprefix=X}
-N 0 -100 0 -80 {lab=Z0_2}
-N 0 -80 0 -60 {lab=Z0_2}
-N 0 -80 100 -80 {lab=Z0_2}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -50 0 0 {name=MB2_0
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 100 -20 0 1 {name=l5 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 60 -50 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 -50 0 1 {name=l7 sig_type=std_logic lab=VSS}
-N 0 0 0 80 {lab=Y0}
-N 0 80 20 80 {lab=Y0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 110 0 0 {name=MS0
+N 0 -100 0 -20 {lab=Y0}
+N 0 -20 20 -20 {lab=Y0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 10 0 0 {name=MS0
 W=0.42
 L=0.35
 nf=1
@@ -97,9 +76,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 140 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 110 0 0 {name=l9 sig_type=std_logic lab=Q0}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 40 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 10 0 0 {name=l6 sig_type=std_logic lab=Q0}
+C {devices/lab_pin.sym} 20 10 0 1 {name=l7 sig_type=std_logic lab=VSS}
 T {chain 1, 2 units} 410 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -230 0 0 {name=C0_1 model=cap_mim_m3_1 W=1.13 L=1.13 MF=2 spiceprefix=X}
 N 400 -300 400 -260 {lab=X}
@@ -121,33 +100,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 -120 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 460 -150 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 500 -150 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -30 0 0 {name=C2_1 model=cap_mim_m3_1 W=1.13 L=1.13 MF=2 spiceprefix=X}
-N 400 -100 400 -80 {lab=Z1_2}
-N 400 -80 400 -60 {lab=Z1_2}
-N 400 -80 500 -80 {lab=Z1_2}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -50 0 0 {name=MB2_1
-W=0.42
-L=0.15
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 -20 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 460 -50 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 500 -50 0 1 {name=l16 sig_type=std_logic lab=VSS}
-N 400 0 400 80 {lab=Y1}
-N 400 80 420 80 {lab=Y1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 110 0 0 {name=MS1
+C {devices/lab_pin.sym} 500 -120 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 -150 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 -150 0 1 {name=l10 sig_type=std_logic lab=VSS}
+N 400 -100 400 -20 {lab=Y1}
+N 400 -20 420 -20 {lab=Y1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 10 0 0 {name=MS1
 W=0.42
 L=0.35
 nf=1
@@ -161,9 +119,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 140 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 110 0 0 {name=l18 sig_type=std_logic lab=Q1}
-C {devices/lab_pin.sym} 420 110 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 40 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 10 0 0 {name=l12 sig_type=std_logic lab=Q1}
+C {devices/lab_pin.sym} 420 10 0 1 {name=l13 sig_type=std_logic lab=VSS}
 T {chain 2, 4 units} 810 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -230 0 0 {name=C0_2 model=cap_mim_m3_1 W=1.13 L=1.13 MF=4 spiceprefix=X}
 N 800 -300 800 -260 {lab=X}
@@ -185,33 +143,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 -120 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 860 -150 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 900 -150 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -30 0 0 {name=C2_2 model=cap_mim_m3_1 W=1.13 L=1.13 MF=4 spiceprefix=X}
-N 800 -100 800 -80 {lab=Z2_2}
-N 800 -80 800 -60 {lab=Z2_2}
-N 800 -80 900 -80 {lab=Z2_2}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -50 0 0 {name=MB2_2
-W=0.42
-L=0.15
-nf=1
-mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 900 -20 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 860 -50 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 900 -50 0 1 {name=l25 sig_type=std_logic lab=VSS}
-N 800 0 800 80 {lab=Y2}
-N 800 80 820 80 {lab=Y2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 110 0 0 {name=MS2
+C {devices/lab_pin.sym} 900 -120 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 860 -150 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 -150 0 1 {name=l16 sig_type=std_logic lab=VSS}
+N 800 -100 800 -20 {lab=Y2}
+N 800 -20 820 -20 {lab=Y2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 10 0 0 {name=MS2
 W=0.42
 L=0.35
 nf=1
@@ -225,9 +162,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 140 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 110 0 0 {name=l27 sig_type=std_logic lab=Q2}
-C {devices/lab_pin.sym} 820 110 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 40 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 10 0 0 {name=l18 sig_type=std_logic lab=Q2}
+C {devices/lab_pin.sym} 820 10 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {chain 3, 8 units} 1210 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -230 0 0 {name=C0_3 model=cap_mim_m3_1 W=1.13 L=1.13 MF=8 spiceprefix=X}
 N 1200 -300 1200 -260 {lab=X}
@@ -249,33 +186,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 -120 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 -150 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 -150 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -30 0 0 {name=C2_3 model=cap_mim_m3_1 W=1.13 L=1.13 MF=8 spiceprefix=X}
-N 1200 -100 1200 -80 {lab=Z3_2}
-N 1200 -80 1200 -60 {lab=Z3_2}
-N 1200 -80 1300 -80 {lab=Z3_2}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -50 0 0 {name=MB2_3
-W=0.42
-L=0.15
-nf=1
-mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1300 -20 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 -50 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 -50 0 1 {name=l34 sig_type=std_logic lab=VSS}
-N 1200 0 1200 80 {lab=Y3}
-N 1200 80 1220 80 {lab=Y3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 110 0 0 {name=MS3
+C {devices/lab_pin.sym} 1300 -120 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 -150 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 -150 0 1 {name=l22 sig_type=std_logic lab=VSS}
+N 1200 -100 1200 -20 {lab=Y3}
+N 1200 -20 1220 -20 {lab=Y3}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 10 0 0 {name=MS3
 W=0.42
 L=0.35
 nf=1
@@ -289,9 +205,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 140 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 110 0 0 {name=l36 sig_type=std_logic lab=Q3}
-C {devices/lab_pin.sym} 1220 110 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 40 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 10 0 0 {name=l24 sig_type=std_logic lab=Q3}
+C {devices/lab_pin.sym} 1220 10 0 1 {name=l25 sig_type=std_logic lab=VSS}
 T {chain 4, 16 units} 1610 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -230 0 0 {name=C0_4 model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
 N 1600 -300 1600 -260 {lab=X}
@@ -313,33 +229,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 -120 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1660 -150 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1700 -150 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -30 0 0 {name=C2_4 model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
-N 1600 -100 1600 -80 {lab=Z4_2}
-N 1600 -80 1600 -60 {lab=Z4_2}
-N 1600 -80 1700 -80 {lab=Z4_2}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -50 0 0 {name=MB2_4
-W=0.42
-L=0.15
-nf=1
-mult=16
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 -20 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1660 -50 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1700 -50 0 1 {name=l43 sig_type=std_logic lab=VSS}
-N 1600 0 1600 80 {lab=Y4}
-N 1600 80 1620 80 {lab=Y4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 110 0 0 {name=MS4
+C {devices/lab_pin.sym} 1700 -120 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1660 -150 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 -150 0 1 {name=l28 sig_type=std_logic lab=VSS}
+N 1600 -100 1600 -20 {lab=Y4}
+N 1600 -20 1620 -20 {lab=Y4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 10 0 0 {name=MS4
 W=0.42
 L=0.35
 nf=1
@@ -353,9 +248,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 140 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 110 0 0 {name=l45 sig_type=std_logic lab=Q4}
-C {devices/lab_pin.sym} 1620 110 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 40 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 10 0 0 {name=l30 sig_type=std_logic lab=Q4}
+C {devices/lab_pin.sym} 1620 10 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {chain 5a, 16 units} 2010 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -230 0 0 {name=C0_5a model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
 N 2000 -300 2000 -260 {lab=X}
@@ -377,33 +272,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 -120 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2060 -150 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2100 -150 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -30 0 0 {name=C2_5a model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
-N 2000 -100 2000 -80 {lab=Z5a_2}
-N 2000 -80 2000 -60 {lab=Z5a_2}
-N 2000 -80 2100 -80 {lab=Z5a_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -50 0 0 {name=MB2_5a
-W=0.42
-L=0.15
-nf=1
-mult=16
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2100 -20 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2060 -50 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2100 -50 0 1 {name=l52 sig_type=std_logic lab=VSS}
-N 2000 0 2000 80 {lab=Y5a}
-N 2000 80 2020 80 {lab=Y5a}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 110 0 0 {name=MS5a
+C {devices/lab_pin.sym} 2100 -120 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2060 -150 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 -150 0 1 {name=l34 sig_type=std_logic lab=VSS}
+N 2000 -100 2000 -20 {lab=Y5a}
+N 2000 -20 2020 -20 {lab=Y5a}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 10 0 0 {name=MS5a
 W=0.42
 L=0.35
 nf=1
@@ -417,9 +291,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 140 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1980 110 0 0 {name=l54 sig_type=std_logic lab=Q5}
-C {devices/lab_pin.sym} 2020 110 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 40 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1980 10 0 0 {name=l36 sig_type=std_logic lab=Q5}
+C {devices/lab_pin.sym} 2020 10 0 1 {name=l37 sig_type=std_logic lab=VSS}
 T {chain 5b, 16 units} 2410 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -230 0 0 {name=C0_5b model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
 N 2400 -300 2400 -260 {lab=X}
@@ -441,33 +315,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2500 -120 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2460 -150 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2500 -150 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -30 0 0 {name=C2_5b model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
-N 2400 -100 2400 -80 {lab=Z5b_2}
-N 2400 -80 2400 -60 {lab=Z5b_2}
-N 2400 -80 2500 -80 {lab=Z5b_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 -50 0 0 {name=MB2_5b
-W=0.42
-L=0.15
-nf=1
-mult=16
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2500 -20 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2460 -50 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2500 -50 0 1 {name=l61 sig_type=std_logic lab=VSS}
-N 2400 0 2400 80 {lab=Y5b}
-N 2400 80 2420 80 {lab=Y5b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 110 0 0 {name=MS5b
+C {devices/lab_pin.sym} 2500 -120 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2460 -150 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2500 -150 0 1 {name=l40 sig_type=std_logic lab=VSS}
+N 2400 -100 2400 -20 {lab=Y5b}
+N 2400 -20 2420 -20 {lab=Y5b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 10 0 0 {name=MS5b
 W=0.42
 L=0.35
 nf=1
@@ -481,9 +334,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 140 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2380 110 0 0 {name=l63 sig_type=std_logic lab=Q5}
-C {devices/lab_pin.sym} 2420 110 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 40 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2380 10 0 0 {name=l42 sig_type=std_logic lab=Q5}
+C {devices/lab_pin.sym} 2420 10 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {chain h, 1 unit} 2810 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -230 0 0 {name=C0_h model=cap_mim_m3_1 W=1.13 L=1.13 MF=1 spiceprefix=X}
 N 2800 -300 2800 -260 {lab=X}
@@ -505,33 +358,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2900 -120 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2860 -150 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2900 -150 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -30 0 0 {name=C2_h model=cap_mim_m3_1 W=1.13 L=1.13 MF=1 spiceprefix=X}
-N 2800 -100 2800 -80 {lab=Zh_2}
-N 2800 -80 2800 -60 {lab=Zh_2}
-N 2800 -80 2900 -80 {lab=Zh_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 -50 0 0 {name=MB2_h
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2900 -20 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2860 -50 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2900 -50 0 1 {name=l70 sig_type=std_logic lab=VSS}
-N 2800 0 2800 80 {lab=Yh}
-N 2800 80 2820 80 {lab=Yh}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 110 0 0 {name=MSh
+C {devices/lab_pin.sym} 2900 -120 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2860 -150 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2900 -150 0 1 {name=l46 sig_type=std_logic lab=VSS}
+N 2800 -100 2800 -20 {lab=Yh}
+N 2800 -20 2820 -20 {lab=Yh}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 10 0 0 {name=MSh
 W=0.42
 L=0.35
 nf=1
@@ -545,10 +377,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 140 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2780 110 0 0 {name=l72 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 2820 110 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 310 0 0 {name=MPI0
+C {devices/lab_pin.sym} 2820 40 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2780 10 0 0 {name=l48 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 2820 10 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 210 0 0 {name=MPI0
 W=0.84
 L=0.15
 nf=1
@@ -562,10 +394,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 280 0 1 {name=l74 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 310 0 0 {name=l75 sig_type=std_logic lab=D0}
-C {devices/lab_pin.sym} 20 310 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 410 0 0 {name=MNI0
+C {devices/lab_pin.sym} 20 180 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 210 0 0 {name=l51 sig_type=std_logic lab=D0}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 310 0 0 {name=MNI0
 W=0.42
 L=0.15
 nf=1
@@ -579,13 +411,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 440 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 410 0 0 {name=l78 sig_type=std_logic lab=D0}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l79 sig_type=std_logic lab=VSS}
-N 20 340 20 360 {lab=Q0}
-N 20 360 20 380 {lab=Q0}
-C {devices/lab_pin.sym} 20 360 0 1 {name=l80 sig_type=std_logic lab=Q0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 310 0 0 {name=MPI1
+C {devices/lab_pin.sym} 20 340 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 310 0 0 {name=l54 sig_type=std_logic lab=D0}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l55 sig_type=std_logic lab=VSS}
+N 20 240 20 260 {lab=Q0}
+N 20 260 20 280 {lab=Q0}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l56 sig_type=std_logic lab=Q0}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 210 0 0 {name=MPI1
 W=0.84
 L=0.15
 nf=1
@@ -599,10 +431,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 280 0 1 {name=l81 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 310 0 0 {name=l82 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 420 310 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 410 0 0 {name=MNI1
+C {devices/lab_pin.sym} 420 180 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 210 0 0 {name=l58 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 310 0 0 {name=MNI1
 W=0.42
 L=0.15
 nf=1
@@ -616,13 +448,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 440 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 410 0 0 {name=l85 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 420 410 0 1 {name=l86 sig_type=std_logic lab=VSS}
-N 420 340 420 360 {lab=Q1}
-N 420 360 420 380 {lab=Q1}
-C {devices/lab_pin.sym} 420 360 0 1 {name=l87 sig_type=std_logic lab=Q1}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 310 0 0 {name=MPI2
+C {devices/lab_pin.sym} 420 340 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 310 0 0 {name=l61 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 420 310 0 1 {name=l62 sig_type=std_logic lab=VSS}
+N 420 240 420 260 {lab=Q1}
+N 420 260 420 280 {lab=Q1}
+C {devices/lab_pin.sym} 420 260 0 1 {name=l63 sig_type=std_logic lab=Q1}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 210 0 0 {name=MPI2
 W=1.68
 L=0.15
 nf=1
@@ -636,10 +468,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 280 0 1 {name=l88 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 310 0 0 {name=l89 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 820 310 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 410 0 0 {name=MNI2
+C {devices/lab_pin.sym} 820 180 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 210 0 0 {name=l65 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 820 210 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 310 0 0 {name=MNI2
 W=0.84
 L=0.15
 nf=1
@@ -653,13 +485,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 440 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 410 0 0 {name=l92 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 820 410 0 1 {name=l93 sig_type=std_logic lab=VSS}
-N 820 340 820 360 {lab=Q2}
-N 820 360 820 380 {lab=Q2}
-C {devices/lab_pin.sym} 820 360 0 1 {name=l94 sig_type=std_logic lab=Q2}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 310 0 0 {name=MPI3
+C {devices/lab_pin.sym} 820 340 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 310 0 0 {name=l68 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 820 310 0 1 {name=l69 sig_type=std_logic lab=VSS}
+N 820 240 820 260 {lab=Q2}
+N 820 260 820 280 {lab=Q2}
+C {devices/lab_pin.sym} 820 260 0 1 {name=l70 sig_type=std_logic lab=Q2}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 210 0 0 {name=MPI3
 W=3.36
 L=0.15
 nf=1
@@ -673,10 +505,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 280 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 310 0 0 {name=l96 sig_type=std_logic lab=D3}
-C {devices/lab_pin.sym} 1220 310 0 1 {name=l97 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 410 0 0 {name=MNI3
+C {devices/lab_pin.sym} 1220 180 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 210 0 0 {name=l72 sig_type=std_logic lab=D3}
+C {devices/lab_pin.sym} 1220 210 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 310 0 0 {name=MNI3
 W=1.68
 L=0.15
 nf=1
@@ -690,13 +522,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 440 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 410 0 0 {name=l99 sig_type=std_logic lab=D3}
-C {devices/lab_pin.sym} 1220 410 0 1 {name=l100 sig_type=std_logic lab=VSS}
-N 1220 340 1220 360 {lab=Q3}
-N 1220 360 1220 380 {lab=Q3}
-C {devices/lab_pin.sym} 1220 360 0 1 {name=l101 sig_type=std_logic lab=Q3}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 310 0 0 {name=MPI4
+C {devices/lab_pin.sym} 1220 340 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 310 0 0 {name=l75 sig_type=std_logic lab=D3}
+C {devices/lab_pin.sym} 1220 310 0 1 {name=l76 sig_type=std_logic lab=VSS}
+N 1220 240 1220 260 {lab=Q3}
+N 1220 260 1220 280 {lab=Q3}
+C {devices/lab_pin.sym} 1220 260 0 1 {name=l77 sig_type=std_logic lab=Q3}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 210 0 0 {name=MPI4
 W=6.72
 L=0.15
 nf=1
@@ -710,10 +542,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 280 0 1 {name=l102 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 310 0 0 {name=l103 sig_type=std_logic lab=D4}
-C {devices/lab_pin.sym} 1620 310 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 410 0 0 {name=MNI4
+C {devices/lab_pin.sym} 1620 180 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 210 0 0 {name=l79 sig_type=std_logic lab=D4}
+C {devices/lab_pin.sym} 1620 210 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 310 0 0 {name=MNI4
 W=3.36
 L=0.15
 nf=1
@@ -727,13 +559,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 440 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 410 0 0 {name=l106 sig_type=std_logic lab=D4}
-C {devices/lab_pin.sym} 1620 410 0 1 {name=l107 sig_type=std_logic lab=VSS}
-N 1620 340 1620 360 {lab=Q4}
-N 1620 360 1620 380 {lab=Q4}
-C {devices/lab_pin.sym} 1620 360 0 1 {name=l108 sig_type=std_logic lab=Q4}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 310 0 0 {name=MPI5
+C {devices/lab_pin.sym} 1620 340 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 310 0 0 {name=l82 sig_type=std_logic lab=D4}
+C {devices/lab_pin.sym} 1620 310 0 1 {name=l83 sig_type=std_logic lab=VSS}
+N 1620 240 1620 260 {lab=Q4}
+N 1620 260 1620 280 {lab=Q4}
+C {devices/lab_pin.sym} 1620 260 0 1 {name=l84 sig_type=std_logic lab=Q4}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 210 0 0 {name=MPI5
 W=13.44
 L=0.15
 nf=1
@@ -747,10 +579,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 280 0 1 {name=l109 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 310 0 0 {name=l110 sig_type=std_logic lab=D5}
-C {devices/lab_pin.sym} 2020 310 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 410 0 0 {name=MNI5
+C {devices/lab_pin.sym} 2020 180 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 210 0 0 {name=l86 sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 2020 210 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 310 0 0 {name=MNI5
 W=6.72
 L=0.15
 nf=1
@@ -764,10 +596,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 440 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1980 410 0 0 {name=l113 sig_type=std_logic lab=D5}
-C {devices/lab_pin.sym} 2020 410 0 1 {name=l114 sig_type=std_logic lab=VSS}
-N 2020 340 2020 360 {lab=Q5}
-N 2020 360 2020 380 {lab=Q5}
-C {devices/lab_pin.sym} 2020 360 0 1 {name=l115 sig_type=std_logic lab=Q5}
+C {devices/lab_pin.sym} 2020 340 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1980 310 0 0 {name=l89 sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 2020 310 0 1 {name=l90 sig_type=std_logic lab=VSS}
+N 2020 240 2020 260 {lab=Q5}
+N 2020 260 2020 280 {lab=Q5}
+C {devices/lab_pin.sym} 2020 260 0 1 {name=l91 sig_type=std_logic lab=Q5}
 T {Bit drivers: hvt pfets keep the leakage low at fast.} 0 620 0 0 0.2 0.2 {}

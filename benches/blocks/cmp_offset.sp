@@ -119,6 +119,73 @@ foreach code 0 16 31 32 33 48 63
   echo "thr_c{$code}_mv = $&t"
   let k = k + 1
 end
+* common mode: thresholds at codes 16, 32 and 48, 50 mV below and 120 mV
+* above the calibration common mode
+let cms = vector(3)
+let cms[1] = -50m
+let cms[2] = 120m
+let thrcm = vector(9)
+let j = 0
+foreach code 16 32 48
+  let c = $code
+  let bit0 = c - 2*floor(c/2)
+  let bit1 = floor(c/2) - 2*floor(c/4)
+  let bit2 = floor(c/4) - 2*floor(c/8)
+  let bit3 = floor(c/8) - 2*floor(c/16)
+  let bit4 = floor(c/16) - 2*floor(c/32)
+  let bit5 = floor(c/32)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  alterparam b4 = $&bit4
+  alterparam b5 = $&bit5
+  let m = 1
+  while m < 3
+    let cm = vcol + cms[m]
+    alterparam vcm = $&cm
+    let lo = -80m
+    let hi = 80m
+    let n = 0
+    while n < 14
+      let mid = (lo + hi)/2
+      alterparam vd = $&mid
+      reset
+      tran 0.05n 44n
+      let vdec = v(dec)[length(v(dec)) - 1]
+      if vdec > half
+        let hi = mid
+      else
+        let lo = mid
+      end
+      destroy $curplot
+      let n = n + 1
+    end
+    let thrcm[j] = (lo + hi)/2
+    let j = j + 1
+    let m = m + 1
+  end
+end
+alterparam vcm = $&vcol
+
+* worst movement of the threshold over the span, against the calibration
+* common mode, in mV/mV
+let cmslope = 0
+let j = 0
+foreach ref 1 3 5
+  let r = $ref
+  let m = 1
+  while m < 3
+    let sl = abs(thrcm[j] - thr[r])/abs(cms[m])
+    if sl > cmslope
+      let cmslope = sl
+    end
+    let j = j + 1
+    let m = m + 1
+  end
+end
+echo "cm_slope_mv_per_mv = $&cmslope"
+
 * thresholds at codes 0 16 31 32 33 48 63
 let offset = 1000*(thr[2] + thr[3])/2
 let step = 1000*(thr[6] - thr[0])/63
