@@ -68,8 +68,9 @@ text(-600, -715, "Unit: %d %g um square MIMs in series from X to Y, Y grounded b
      " selects it." % (SERIES, UNIT_UM), 0.2)
 text(-600, -690, "Every chain is the unit chain repeated, with the same wiring per unit in the layout. Bit 5 is"
      " two bit-4 chains. H grounds one more unit, half a code step.", 0.2)
-text(-600, -665, "Units within a chain are MF copies. The kit's MIM scales its mismatch by 1/sqrt(MF), so each"
-     " chain still draws the spread of its total; Z1, Z2 and Y are shared within a chain, as drawn.", 0.2)
+text(-600, -665, "Units within a chain are MF copies, not separate instances: the kit's MIM scales its mismatch"
+     " by 1/sqrt(MF), so each chain draws the spread of its own total,", 0.2)
+text(-600, -640, "and the inner nodes are shared within a chain in the layout too, so LVS sees one chain a cell.", 0.2)
 
 # ports
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "X"), ("ipin", "H")] + \

@@ -11,7 +11,8 @@ T {In the core the XP array takes TRIM[5:0] and the XN array takes the XP array'
 T {The difference is 2c - 63 units: one code moves it by two units, and mid-scale code 32 leaves one unit on XN, a fixed half step.} -600 -740 0 0 0.2 0.2 {}
 T {Unit: 2 1.13 um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit selects it.} -600 -715 0 0 0.2 0.2 {}
 T {Every chain is the unit chain repeated, with the same wiring per unit in the layout. Bit 5 is two bit-4 chains. H grounds one more unit, half a code step.} -600 -690 0 0 0.2 0.2 {}
-T {Units within a chain are MF copies. The kit's MIM scales its mismatch by 1/sqrt(MF), so each chain still draws the spread of its total; Z1, Z2 and Y are shared within a chain, as drawn.} -600 -665 0 0 0.2 0.2 {}
+T {Units within a chain are MF copies, not separate instances: the kit's MIM scales its mismatch by 1/sqrt(MF), so each chain draws the spread of its own total,} -600 -665 0 0 0.2 0.2 {}
+T {and the inner nodes are shared within a chain in the layout too, so LVS sees one chain a cell.} -600 -640 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -560 -530 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -560 -500 0 0 {name=p3 lab=X}

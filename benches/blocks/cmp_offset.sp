@@ -7,7 +7,7 @@ comparator threshold against trim code
 .include $ROOT/benches/blocks/cmp_frontend.spice
 .csparam vdd = vdd
 
-.param vcm = 0.9 vd = 0
+.param vcm = 0.9 vd = 0 cwire = 95f
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 1
 
 * supply, comparator current through VCC
@@ -46,6 +46,11 @@ XDUT vddc 0 inp inn cmpb pb xp xn dec comparator
 XTRP vddc 0 xp 0 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_array
 XTRN vddc 0 xn 0 tb0 tb1 tb2 tb3 tb4 tb5 td0 td1 td2 td3 td4 td5 trim_array
 CL dec 0 5f
+
+* wiring on XP and XN, which the leaf schematics lack: an estimate from the
+* extracted core (see the core trim bench)
+CWP xp 0 {cwire}
+CWN xn 0 {cwire}
 
 .control
 set num_threads=1
