@@ -809,8 +809,15 @@ proc comparator {} {
 # and m4 bars between the arrays; each bar leaves on one side through via3,
 # where the cell's devices stand.
 # unit side and the generator's array pitch for it
-set ::unit 1.13
+set ::unit 1.12
+set ::unit_std $::unit
 set ::series 2
+
+# bits 0 to 3 and the half unit: larger MIMs, because a cell of few units
+# carries the fixed wiring of its bars, vias and switch on Y (about 1.3 fF
+# in a one-unit cell against 0.4 fF a unit in the 16-unit cells, from the
+# extraction)
+set ::units {0 1.31 1 1.22 2 1.15 3 1.13 h 1.31}
 set ::chain {x}
 for {set k 1} {$k < $::series} {incr k} {lappend ::chain z$k}
 set ::mim_px [expr {$::unit + 3.06}]
@@ -917,7 +924,7 @@ proc trim_array {tag s node} {
     # column: cells (name bit nx ny y outward shift), channel lines from the
     # comparator outward
     set colA {5a 5 8 2 27.6 0 5b 5 8 2 4.3 0 4 4 8 2 -19.0 0}
-    set colB {3 3 4 2 27.6 0 2 2 4 1 8.85 0 1 1 2 1 -5.45 0 0 0 1 1 -19.55 0 h h 1 1 -21.45 9.6}
+    set colB {3 3 4 2 27.6 0 2 2 2 2 8.85 0 1 1 2 1 -5.45 0 0 0 1 1 -19.55 0 h h 1 1 -21.45 9.6}
     set xin $edge
     foreach col [list $colA $colB] {
         set bits {}
@@ -935,6 +942,10 @@ proc trim_array {tag s node} {
         set xe [expr {$xd - $s * 2.4}]
         set far $xe
         foreach {name b nx ny y dx} $col {
+            set u [expr {[dict exists $::units $b] ? [dict get $::units $b] : $::unit_std}]
+            set ::unit $u
+            set ::mim_px [expr {$u + 3.06}]
+            set ::mim_py [expr {$u + 1.6}]
             set off [expr {($nx - 1) / 2.0 * $::mim_px}]
             set xb [expr {$s > 0 ? $xe - [plate_r] - 0.69 + 0.73 - $off : $xe + $::unit / 2 + 1.65 + 0.73 + $off}]
             set xb [expr {$xb - $s * $dx}]

@@ -5,7 +5,7 @@ import sys
 OUT = sys.argv[1] if len(sys.argv) > 1 else "xschem/trim_array.sch"
 BITS = 6
 SERIES = 2
-UNIT_UM = 1.13
+UNIT_UM = 1.12
 
 KIT = "sky130_fd_pr/"
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'
@@ -45,15 +45,19 @@ def fet(name, model, x, y, drain, gate, source, body, width, length, mult=1):
     label(x + 20, y, body, True)
 
 
-def mim(name, x, y, copies):
+def mim(name, x, y, copies, side=UNIT_UM):
     lines.append("C {%scap_mim_m3_1.sym} %g %g 0 0 {name=%s model=cap_mim_m3_1 W=%g L=%g MF=%d spiceprefix=X}"
-                 % (KIT, x, y, name, UNIT_UM, UNIT_UM, copies))
+                 % (KIT, x, y, name, side, side, copies))
 
 
 # chains: (name, units, gate); bit 5 is two chains of bit 4, so the carry
 # from code 31 to 32 compares like with like, and H switches one unit alone
 CHAINS = [("%d" % bit, 2 ** bit, "Q%d" % bit) for bit in range(BITS - 1)] + \
          [("5a", 2 ** (BITS - 2), "Q5"), ("5b", 2 ** (BITS - 2), "Q5"), ("h", 1, "H")]
+
+# cells of one or two units carry the fixed wiring of their bars, vias and
+# switch on Y over fewer units, so their MIMs are larger (extracted core)
+UNIT_OF = {"0": 1.31, "1": 1.22, "2": 1.15, "3": 1.13, "h": 1.31}
 
 # title and notes
 text(-600, -900, "trim_array: 6-bit binary-weighted capacitive trim on one integration node", 0.5)
@@ -93,7 +97,7 @@ for column, (tag, copies, gate) in enumerate(CHAINS):
     top = -300
     for k in range(SERIES):
         y = -230 + 100 * k
-        mim("C%d_%s" % (k, tag), x, y, copies)
+        mim("C%d_%s" % (k, tag), x, y, copies, UNIT_OF.get(tag, UNIT_UM))
         if k > 0:
             wire(x, top, x, y - 50, chain[k])
             wire(x, y - 50, x, y - 30, chain[k])

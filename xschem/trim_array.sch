@@ -9,7 +9,7 @@ T {Written by xschem/trim_array.py; change the script and run it again.} -600 -8
 T {Bit i grounds 2^i units on X while Di is low. Qi is the complement of Di; it drives this array's switches and the inputs of the array on the other node.} -600 -790 0 0 0.2 0.2 {}
 T {In the core the XP array takes TRIM[5:0] and the XN array takes the XP array's Q, so code c puts c units on XN and 63 - c on XP (offset binary).} -600 -765 0 0 0.2 0.2 {}
 T {The difference is 2c - 63 units: one code moves it by two units, and mid-scale code 32 leaves one unit on XN, a fixed half step.} -600 -740 0 0 0.2 0.2 {}
-T {Unit: 2 1.13 um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit selects it.} -600 -715 0 0 0.2 0.2 {}
+T {Unit: 2 1.12 um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit selects it.} -600 -715 0 0 0.2 0.2 {}
 T {Every chain is the unit chain repeated, with the same wiring per unit in the layout. Bit 5 is two bit-4 chains. H grounds one more unit, half a code step.} -600 -690 0 0 0.2 0.2 {}
 T {Units within a chain are MF copies, not separate instances: the kit's MIM scales its mismatch by 1/sqrt(MF), so each chain draws the spread of its own total,} -600 -665 0 0 0.2 0.2 {}
 T {and the inner nodes are shared within a chain in the layout too, so LVS sees one chain a cell.} -600 -640 0 0 0.2 0.2 {}
@@ -38,9 +38,9 @@ N 2000 -300 2400 -300 {lab=X}
 N 2400 -300 2800 -300 {lab=X}
 C {devices/lab_pin.sym} 0 -300 0 0 {name=l1 sig_type=std_logic lab=X}
 T {chain 0, 1 unit} 10 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -230 0 0 {name=C0_0 model=cap_mim_m3_1 W=1.13 L=1.13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -230 0 0 {name=C0_0 model=cap_mim_m3_1 W=1.31 L=1.31 MF=1 spiceprefix=X}
 N 0 -300 0 -260 {lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -130 0 0 {name=C1_0 model=cap_mim_m3_1 W=1.13 L=1.13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -130 0 0 {name=C1_0 model=cap_mim_m3_1 W=1.31 L=1.31 MF=1 spiceprefix=X}
 N 0 -200 0 -180 {lab=Z0_1}
 N 0 -180 0 -160 {lab=Z0_1}
 N 0 -180 100 -180 {lab=Z0_1}
@@ -81,9 +81,9 @@ C {devices/lab_pin.sym} 20 40 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 10 0 0 {name=l6 sig_type=std_logic lab=Q0}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l7 sig_type=std_logic lab=VSS}
 T {chain 1, 2 units} 410 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -230 0 0 {name=C0_1 model=cap_mim_m3_1 W=1.13 L=1.13 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -230 0 0 {name=C0_1 model=cap_mim_m3_1 W=1.22 L=1.22 MF=2 spiceprefix=X}
 N 400 -300 400 -260 {lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -130 0 0 {name=C1_1 model=cap_mim_m3_1 W=1.13 L=1.13 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -130 0 0 {name=C1_1 model=cap_mim_m3_1 W=1.22 L=1.22 MF=2 spiceprefix=X}
 N 400 -200 400 -180 {lab=Z1_1}
 N 400 -180 400 -160 {lab=Z1_1}
 N 400 -180 500 -180 {lab=Z1_1}
@@ -124,9 +124,9 @@ C {devices/lab_pin.sym} 420 40 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 10 0 0 {name=l12 sig_type=std_logic lab=Q1}
 C {devices/lab_pin.sym} 420 10 0 1 {name=l13 sig_type=std_logic lab=VSS}
 T {chain 2, 4 units} 810 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -230 0 0 {name=C0_2 model=cap_mim_m3_1 W=1.13 L=1.13 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -230 0 0 {name=C0_2 model=cap_mim_m3_1 W=1.15 L=1.15 MF=4 spiceprefix=X}
 N 800 -300 800 -260 {lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -130 0 0 {name=C1_2 model=cap_mim_m3_1 W=1.13 L=1.13 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -130 0 0 {name=C1_2 model=cap_mim_m3_1 W=1.15 L=1.15 MF=4 spiceprefix=X}
 N 800 -200 800 -180 {lab=Z2_1}
 N 800 -180 800 -160 {lab=Z2_1}
 N 800 -180 900 -180 {lab=Z2_1}
@@ -210,9 +210,9 @@ C {devices/lab_pin.sym} 1220 40 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 10 0 0 {name=l24 sig_type=std_logic lab=Q3}
 C {devices/lab_pin.sym} 1220 10 0 1 {name=l25 sig_type=std_logic lab=VSS}
 T {chain 4, 16 units} 1610 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -230 0 0 {name=C0_4 model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -230 0 0 {name=C0_4 model=cap_mim_m3_1 W=1.12 L=1.12 MF=16 spiceprefix=X}
 N 1600 -300 1600 -260 {lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -130 0 0 {name=C1_4 model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -130 0 0 {name=C1_4 model=cap_mim_m3_1 W=1.12 L=1.12 MF=16 spiceprefix=X}
 N 1600 -200 1600 -180 {lab=Z4_1}
 N 1600 -180 1600 -160 {lab=Z4_1}
 N 1600 -180 1700 -180 {lab=Z4_1}
@@ -253,9 +253,9 @@ C {devices/lab_pin.sym} 1620 40 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 10 0 0 {name=l30 sig_type=std_logic lab=Q4}
 C {devices/lab_pin.sym} 1620 10 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {chain 5a, 16 units} 2010 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -230 0 0 {name=C0_5a model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -230 0 0 {name=C0_5a model=cap_mim_m3_1 W=1.12 L=1.12 MF=16 spiceprefix=X}
 N 2000 -300 2000 -260 {lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -130 0 0 {name=C1_5a model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -130 0 0 {name=C1_5a model=cap_mim_m3_1 W=1.12 L=1.12 MF=16 spiceprefix=X}
 N 2000 -200 2000 -180 {lab=Z5a_1}
 N 2000 -180 2000 -160 {lab=Z5a_1}
 N 2000 -180 2100 -180 {lab=Z5a_1}
@@ -296,9 +296,9 @@ C {devices/lab_pin.sym} 2020 40 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1980 10 0 0 {name=l36 sig_type=std_logic lab=Q5}
 C {devices/lab_pin.sym} 2020 10 0 1 {name=l37 sig_type=std_logic lab=VSS}
 T {chain 5b, 16 units} 2410 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -230 0 0 {name=C0_5b model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -230 0 0 {name=C0_5b model=cap_mim_m3_1 W=1.12 L=1.12 MF=16 spiceprefix=X}
 N 2400 -300 2400 -260 {lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -130 0 0 {name=C1_5b model=cap_mim_m3_1 W=1.13 L=1.13 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -130 0 0 {name=C1_5b model=cap_mim_m3_1 W=1.12 L=1.12 MF=16 spiceprefix=X}
 N 2400 -200 2400 -180 {lab=Z5b_1}
 N 2400 -180 2400 -160 {lab=Z5b_1}
 N 2400 -180 2500 -180 {lab=Z5b_1}
@@ -339,9 +339,9 @@ C {devices/lab_pin.sym} 2420 40 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2380 10 0 0 {name=l42 sig_type=std_logic lab=Q5}
 C {devices/lab_pin.sym} 2420 10 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {chain h, 1 unit} 2810 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -230 0 0 {name=C0_h model=cap_mim_m3_1 W=1.13 L=1.13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -230 0 0 {name=C0_h model=cap_mim_m3_1 W=1.31 L=1.31 MF=1 spiceprefix=X}
 N 2800 -300 2800 -260 {lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -130 0 0 {name=C1_h model=cap_mim_m3_1 W=1.13 L=1.13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -130 0 0 {name=C1_h model=cap_mim_m3_1 W=1.31 L=1.31 MF=1 spiceprefix=X}
 N 2800 -200 2800 -180 {lab=Zh_1}
 N 2800 -180 2800 -160 {lab=Zh_1}
 N 2800 -180 2900 -180 {lab=Zh_1}
