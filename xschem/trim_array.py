@@ -70,8 +70,10 @@ text(-600, -740, "The difference is 2c - 63 units: one code moves it by two unit
      " one unit on XN, a fixed half step.", 0.2)
 text(-600, -715, "Unit: %d %g um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit"
      " selects it." % (SERIES, UNIT_UM), 0.2)
-text(-600, -690, "Every chain is the unit chain repeated, with the same wiring per unit in the layout. Bit 5 is"
-     " two bit-4 chains. H grounds one more unit, half a code step.", 0.2)
+text(-600, -690, "Bit 5 is two bit-4 chains and H grounds one more unit, half a code step. Chains of one to"
+     " eight units have larger MIMs, which make up for the bars, vias and switch that each cell", 0.2)
+text(-600, -678, "carries on Y whatever its size (1.3 fF in a one-unit cell against 0.4 fF a unit in a"
+     " 16-unit cell, in the C-only extraction of commit 9775f6b).", 0.2)
 text(-600, -665, "Units within a chain are MF copies, not separate instances: the kit's MIM scales its mismatch"
      " by 1/sqrt(MF), so each chain draws the spread of its own total,", 0.2)
 text(-600, -640, "and the inner nodes are shared within a chain in the layout too, so LVS sees one chain a cell.", 0.2)

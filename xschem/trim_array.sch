@@ -10,7 +10,8 @@ T {Bit i grounds 2^i units on X while Di is low. Qi is the complement of Di; it 
 T {In the core the XP array takes TRIM[5:0] and the XN array takes the XP array's Q, so code c puts c units on XN and 63 - c on XP (offset binary).} -600 -765 0 0 0.2 0.2 {}
 T {The difference is 2c - 63 units: one code moves it by two units, and mid-scale code 32 leaves one unit on XN, a fixed half step.} -600 -740 0 0 0.2 0.2 {}
 T {Unit: 2 1.12 um square MIMs in series from X to Y, Y grounded by an lvt nfet when the bit selects it.} -600 -715 0 0 0.2 0.2 {}
-T {Every chain is the unit chain repeated, with the same wiring per unit in the layout. Bit 5 is two bit-4 chains. H grounds one more unit, half a code step.} -600 -690 0 0 0.2 0.2 {}
+T {Bit 5 is two bit-4 chains and H grounds one more unit, half a code step. Chains of one to eight units have larger MIMs, which make up for the bars, vias and switch that each cell} -600 -690 0 0 0.2 0.2 {}
+T {carries on Y whatever its size (1.3 fF in a one-unit cell against 0.4 fF a unit in a 16-unit cell, in the C-only extraction of commit 9775f6b).} -600 -678 0 0 0.2 0.2 {}
 T {Units within a chain are MF copies, not separate instances: the kit's MIM scales its mismatch by 1/sqrt(MF), so each chain draws the spread of its own total,} -600 -665 0 0 0.2 0.2 {}
 T {and the inner nodes are shared within a chain in the layout too, so LVS sees one chain a cell.} -600 -640 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -560 0 0 {name=p1 lab=VDD}
