@@ -100,6 +100,8 @@ let k = 0
 let hlo = 0
 let hhi = 0
 let t = 0
+let tnow = 0
+let broken = 0
 let thr = 0*vector(8)
 let codes = 0*vector(8)
 let halfs = 0*vector(8)
@@ -117,7 +119,7 @@ let halfs[7] = 1
 * per microampere of window current
 let tend = 80*frame
 let ts = 2*frame + 360n
-stop when time = $&ts
+stop when time > $&ts
 tran 0.5n $&tend
 let f = 2
 let ta = f*frame + 290n
@@ -128,8 +130,13 @@ let lv = 0.5
 alter vlev dc = $&lv
 let f = 3
 let ts = f*frame + 360n
-stop when time = $&ts
+delete all
+stop when time > $&ts
 resume
+let tnow = time[length(time) - 1]
+if tnow > ts + 1n
+  let broken = 1
+end
 let ta = f*frame + 290n
 meas tran va find v(xdut.a) at=$&ta
 meas tran vb find v(xdut.b) at=$&ta
@@ -204,8 +211,13 @@ while k < 8
     let ta = f*frame + 290n
     let tq = f*frame + 345n
     let ts = f*frame + 360n
-    stop when time = $&ts
+    delete all
+    stop when time > $&ts
     resume
+    let tnow = time[length(time) - 1]
+    if tnow > ts + 1n
+      let broken = 1
+    end
     meas tran va find v(xdut.a) at=$&ta
     meas tran vb find v(xdut.b) at=$&ta
     meas tran vdec find v(dec) at=$&tq
@@ -241,8 +253,13 @@ while k < 8
   let k = k + 1
 end
 
-* figures, if every code found its threshold
+* figures, if every code found its threshold and every frame stopped where
+* it was meant to
 let ok = 1
+if broken = 1
+  echo "core_trim: a frame ran past its stop, so its A, B and DEC are stale"
+  let ok = 0
+end
 let k = 0
 while k < 8
   if thr[k] = 1
