@@ -806,13 +806,23 @@ proc comparator {} {
 
 # Trim arrays
 #
-# A unit is three 1.1 um MIM in series: C0 from X to Z1, C1 to Z2, C2 to Y.
-# Bleeds hold Z1 and Z2 near VSS and an lvt switch takes Y to VSS. The 2^i
-# units of bit i are three generator arrays, C0 over C1 over C2, joined by
-# m4 strips down each column and m4 bars between the arrays; each bar leaves
-# on one side through via3, where the bit's devices stand.
+# A unit is two 1.1 um MIM in series: C0 from X to Z1, C1 to Y. A bleed
+# holds Z1 near VSS and an lvt switch takes Y to VSS. The units of a cell
+# are two generator arrays, C0 over C1, joined by m4 strips down each column
+# and m4 bars between the arrays; each bar leaves on one side through via3,
+# where the cell's devices stand.
 # unit side and the generator's array pitch for it
-set ::unit 1.13
+set ::unit 1.12
+set ::unit_std $::unit
+set ::series 2
+
+# bits 0 to 3 and the half unit: larger MIMs, because a cell of few units
+# carries the fixed wiring of its bars, vias and switch on Y (about 1.3 fF
+# in a one-unit cell against 0.4 fF a unit in the 16-unit cells, in the
+# C-only extraction of commit 9775f6b)
+set ::units {0 1.31 1 1.22 2 1.15 3 1.13 h 1.31}
+set ::chain {x}
+for {set k 1} {$k < $::series} {incr k} {lappend ::chain z$k}
 set ::mim_px [expr {$::unit + 3.06}]
 set ::mim_py [expr {$::unit + 1.6}]
 
@@ -843,8 +853,11 @@ proc trim_bit {tag x y nx ny s} {
 
     # arrays and column strips: top plates up to the bar above, bottom
     # plates down to the bar below
-    foreach k {0 1 2} {
-        set yk [expr {$y + (1 - $k) * $step}]
+    set mid [expr {($::series - 1) / 2.0}]
+    set nets {x}
+    for {set k 1} {$k < $::series} {incr k} {lappend nets z$k}
+    for {set k 0} {$k < $::series} {incr k} {
+        set yk [expr {$y + ($mid - $k) * $step}]
         set cols [bank $tag.C$k $x $yk $nx $ny]
         foreach xc $cols {
             vwire m4 $xc [expr {$yk - $h}] [expr {$yk + $h + 0.8}] 0.52
@@ -856,11 +869,11 @@ proc trim_bit {tag x y nx ny s} {
     set xe [expr {$s > 0 ? [lindex $cols end] + [plate_r] + 0.69 : [lindex $cols 0] - $::unit / 2 - 1.65}]
     set xd [expr {$xe + $s * 2.4}]
 
-    # bars X, Z1, Z2, Y leave through via3
+    # bars X, Z1 and on, Y leave through via3
     set i 0
-    foreach net {x z1 z2 y} {
-        set yb [expr {$y + (1 - $i) * $step + $h + 0.55}]
-        if {$net eq "y"} {set yb [expr {$y - $step - $h - 0.55}]}
+    foreach net [concat $nets y] {
+        set yb [expr {$y + ($mid - $i) * $step + $h + 0.55}]
+        if {$net eq "y"} {set yb [expr {$y - $mid * $step - $h - 0.55}]}
         set bar($net) $yb
         rect m4 [expr {min($x1, $xe)}] [expr {$yb - 0.25}] [expr {max($x2, $xe)}] [expr {$yb + 0.25}]
         via3 $xe $yb
@@ -869,10 +882,10 @@ proc trim_bit {tag x y nx ny s} {
         incr i
     }
 
-    # bleeds on Z1 and Z2, gates tied to their rings
+    # bleeds on the inner nodes, gates tied to their rings
     set nf [expr {$n > 1 ? 2 : 1}]
     set w [expr {$n * 0.42}]
-    foreach net {z1 z2} {
+    foreach net [lrange $nets 1 end] {
         set d $tag.MB$net
         mos $d $nfet $w 0.15 $nf $xd $bar($net)
         for {set k 0} {$k < $nf} {incr k} {
@@ -891,7 +904,8 @@ proc trim_bit {tag x y nx ny s} {
     set xg [gate $d b $yg]
 
     # strips: VSS at the ends, the bar's net in the middle
-    foreach d [list $tag.MBz1 $tag.MBz2 $tag.MSW] net {z1 z2 y} {
+    foreach net [concat [lrange $nets 1 end] y] {
+        set d [expr {$net eq "y" ? "$tag.MSW" : "$tag.MB$net"}]
         tie $d 0
         if {$nf > 1} {tie $d $nf}
         via1 [sd $d 1] $bar($net)
@@ -901,23 +915,27 @@ proc trim_bit {tag x y nx ny s} {
 }
 
 # one trim array beside the comparator, s = 1 on the left (XP, switched by
-# TRB) and -1 on the right (XN, by TRD): bits 5 and 4 in the column next to
-# the comparator, bits 3 to 0 in the outer one; each column's channel
-# carries VSS, X and the switch gates down to the drivers
+# TRB) and -1 on the right (XN, by TRD): bit 5 as two bit-4 cells and bit 4
+# in the column next to the comparator, bits 3 to 0 in the outer one with the
+# half unit beside bit 0; each column's channel carries VSS, X and the
+# switch gates down to the drivers
 proc trim_array {tag s node} {
     set c $::axis
     set edge [expr {$c - $s * ($s > 0 ? 13.2 : 14.0)}]
-    set bot -27.6
+    set bot -32.1
 
-    # column: bits (bit nx ny y), channel lines from the comparator outward
-    set colA {5 8 4 19.5 4 8 2 -13.95}
-    set colB {3 4 2 27.6 2 4 1 8.85 1 2 1 -5.45 0 1 1 -19.55}
+    # column: cells (name bit nx ny y outward shift), channel lines from the
+    # comparator outward
+    set colA {5a 5 8 2 27.6 0 5b 5 8 2 4.3 0 4 4 8 2 -19.0 0}
+    set colB {3 3 4 2 27.6 0 2 2 2 2 8.85 0 1 1 2 1 -5.45 0 0 0 1 1 -19.55 0 h h 1 1 -21.45 9.6}
     set xin $edge
-    foreach col [list $colA $colB] nt [list 2 4] {
+    foreach col [list $colA $colB] {
         set bits {}
-        foreach {b nx ny y} $col {lappend bits $b}
+        foreach {name b nx ny y dx} $col {if {$b ne "h"} {lappend bits $b}}
+        set bits [lsort -integer -unique $bits]
+        set nt [llength $bits]
         set i 0
-        foreach b [lsort -integer $bits] {
+        foreach b $bits {
             set xt($b) [expr {$xin - $s * 0.8 * ($nt - 1 - $i)}]
             incr i
         }
@@ -926,23 +944,33 @@ proc trim_array {tag s node} {
         set xd [expr {$xv - $s * 2.01}]
         set xe [expr {$xd - $s * 2.4}]
         set far $xe
-        foreach {b nx ny y} $col {
+        foreach {name b nx ny y dx} $col {
+            set u [expr {[dict exists $::units $b] ? [dict get $::units $b] : $::unit_std}]
+            set ::unit $u
+            set ::mim_px [expr {$u + 3.06}]
+            set ::mim_py [expr {$u + 1.6}]
             set off [expr {($nx - 1) / 2.0 * $::mim_px}]
             set xb [expr {$s > 0 ? $xe - [plate_r] - 0.69 + 0.73 - $off : $xe + $::unit / 2 + 1.65 + 0.73 + $off}]
-            lassign [trim_bit $tag$b $xb $y $nx $ny $s] xg yg xo yo
+            set xb [expr {$xb - $s * $dx}]
+            lassign [trim_bit $tag$name $xb $y $nx $ny $s] xg yg xo yo
             set far [expr {$s > 0 ? min($far, $xb - 0.73 - $off - [plate_l]) : max($far, $xb - 0.73 + $off + [plate_r])}]
 
-            # switch gate to its line, X to the column's X line
-            hwire m2 $yg $xg $xt($b)
-            via2 $xt($b) $yg
-            vwire m3 $xt($b) $bot $yg 0.4
+            # switch gate to its line (the half unit's leaves downward
+            # from the switch), X to the column's X line
+            if {$b eq "h"} {
+                set ::trim($tag,half) [list $xg $yg $xv]
+            } else {
+                hwire m2 $yg $xg $xt($b)
+                via2 $xt($b) $yg
+                vwire m3 $xt($b) $bot $yg 0.4
+                set ::trim($tag,t$b) $xt($b)
+            }
             hwire m2 $yo $xo $xx
             via2 $xx $yo
-            set ::trim($tag,t$b) $xt($b)
 
             # device rings to the VSS line
-            foreach d {MBz1 MBz2 MSW} {
-                set d $tag$b.$d
+            foreach d [concat [lmap k [lrange $::chain 1 end] {string cat MB $k}] MSW] {
+                set d $tag$name.$d
                 set r [ring $d [expr {$s > 0 ? "r" : "l"}]]
                 set yr [expr {$::dev($d,y) + $::dev($d,ry) - 0.2}]
                 via1 $r $yr
@@ -950,7 +978,7 @@ proc trim_array {tag s node} {
                 via2 $xv $yr
             }
         }
-        set top [expr {[lindex $col 3] + 4.05 * [lindex $col 2] + 1.9}]
+        set top [expr {[lindex $col 4] + 4.05 * [lindex $col 3] + 1.9}]
         vwire m3 $xx $bot $top 0.4
         vwire m3 $xv $bot $top 0.4
         lappend ::trim($tag,x) $xx
@@ -974,8 +1002,8 @@ proc trim_drivers {} {
     set c 22.0
     set cols {0 0.84 1 0.84 2 1.68 3 3.36 4 6.72 5 6.72 5 6.72}
     set rows {td -7.0 -15.36 ti -23.2 -31.56}
-    set ych -34.8
-    set ypin -43.6
+    set ych -39.3
+    set ypin -48.1
     foreach {row yp yn} $rows {
         set yo [expr {$yn + 2.915}]
         set yg [expr {$yn + 3.6}]
@@ -1060,6 +1088,15 @@ proc trim_drivers {} {
             vwire m3 $x [expr {$ych - 0.6}] $::trim($tag,bot) 0.4
         }
     }
+    # half unit: HALF from the bottom edge on the left, the right one held off
+    lassign $::trim(xtrp,half) xg yg
+    via2 $xg $yg
+    vwire m3 $xg $ypin $yg 0.4
+    pin HALF m3 $xg $ypin
+    lassign $::trim(xtrn,half) xg yg xv
+    hwire m2 $yg $xg $xv
+    via2 $xv $yg
+
     set xs [concat $::trim(xtrp,vss) $::trim(xtrn,vss)]
     hwire m2 [expr {$ych - 0.6}] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     set xs [expr {$::axis + 13.0}]

@@ -30,6 +30,6 @@ xlyi VDD VSS INJ_L INJ_D delay_rise
 xdinj VDD VSS INJ_D INJ INJB HOLD driver_bbm
 
 xcore VDD VSS PD IBIAS VSP RST CLR SEL COND CONDB BEN BENB S1 S1B S2 S2B INJ INJB HOLD
-+ CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC cesint_core
++ HALF CMP CMPB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DEC cesint_core
 
 .ends
