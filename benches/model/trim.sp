@@ -1,125 +1,242 @@
 cesint model: comparator threshold about mid-scale
-* Bisection of INP - INN at codes 31, 32 and 33, one CMP strobe a step, at
-* COL's level 25 ns after a lit reset from a front-end run at the corner.
+* Calibration frames on the core at codes 32, 33 and 31, as in the core trim
+* bench. The model takes its step and offset from here, because the step
+* about mid-scale carries the wiring of the drawn trim cells.
 
 .include $ROOT/benches/parts.spice
-.include $ROOT/benches/blocks/cmp_frontend.spice
+.include $ROOT/spice/cesint_core.spice
+
+.param frame = 400n
+.csparam frame = frame
 .csparam vdd = vdd
 
-.param vcm = 0.9 vd = 0 cwire = 95f
-.param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 1
+* supplies and bias
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+xbias vddb ibias 0 bias_mirror
+vvsp vsps 0 0.94
+rvsp vsps vsp 1k
 
-* supply, comparator current through VCC
-VDD vdd 0 {vdd}
-VCC vdd vddc 0
+* calibration frame: RST and COND in slots 7 and 0, S1 open at 75 ns, S2
+* closed from just after S1 opens to 275 ns, CMP in slot 6, INJ off
+vrst rsts 0 pulse({vdd} 0 50n 0.2n 0.2n 299.8n 400n)
+rrst rsts rstl 100
+rcnd rsts condl 100
+vs1 s1s 0 pulse({vdd} 0 75n 0.2n 0.2n 299.8n 400n)
+rs1 s1s s1l 100
+vs2 s2s 0 pulse(0 {vdd} 75.5n 0.2n 0.2n 199.3n 400n)
+rs2 s2s s2l 100
+vcmp cmps 0 pulse(0 {vdd} 300n 0.2n 0.2n 49.8n 400n)
+rcmp cmps cmpl 100
+vhi his 0 {vdd}
+vlo los 0 0
+rsel his sell 100
+rben his benl 100
+rclr los clrl 100
+rinj los injl 100
+vhalf halfs 0 0
+rhalf halfs halfl 100
 
-* CMP strobe through a driver
-VCK cks 0 PULSE(0 {vdd} 5n 0.2n 0.2n 40n 400n)
-RCK cks ckin 1k
-XDCK vdd 0 ckin cmp cmpb driver
-
-* inputs: source, 100 k, 0.6 pF MIM hold
-VINP sp 0 {vcm + vd/2}
-VINN sn 0 {vcm - vd/2}
-RINP sp inp 100k
-RINN sn inn 100k
-XCHP inp 0 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1 MF=1
-XCHN inn 0 sky130_fd_pr__cap_mim_m3_1 W=17.1 L=17.1 MF=1
+* switch drivers, as in the top level
+xdrst vdd 0 rstl rst rstb driver
+xdclr vdd 0 clrl clr clrb driver
+xdsel vdd 0 sell sel selb driver
+xdcnd vdd 0 condl cond condb driver
+xdben vdd 0 benl ben benb driver
+xdinj vdd 0 injl inj injb driver
+xdcmp vdd 0 cmpl cmp cmpb driver
+xds1 vdd 0 s1l s1 s1b driver
+xds2 vdd 0 s2l s2 s2b driver
+xdhalf vdd 0 halfl half halfb driver
 
 * trim code
-VT0 t0s 0 {b0*vdd}
-VT1 t1s 0 {b1*vdd}
-VT2 t2s 0 {b2*vdd}
-VT3 t3s 0 {b3*vdd}
-VT4 t4s 0 {b4*vdd}
-VT5 t5s 0 {b5*vdd}
-RT0 t0s t0 1k
-RT1 t1s t1 1k
-RT2 t2s t2 1k
-RT3 t3s t3 1k
-RT4 t4s t4 1k
-RT5 t5s t5 1k
+vt0 t0s 0 0
+vt1 t1s 0 0
+vt2 t2s 0 0
+vt3 t3s 0 0
+vt4 t4s 0 0
+vt5 t5s 0 {vdd}
+rt0 t0s trim0 100
+rt1 t1s trim1 100
+rt2 t2s trim2 100
+rt3 t3s trim3 100
+rt4 t4s trim4 100
+rt5 t5s trim5 100
 
-* comparator and its trim arrays, PB from the front end's sink
-XDUT vddc 0 inp inn cmpb pb xp xn dec comparator
-XTRP vddc 0 xp 0 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_array
-XTRN vddc 0 xn 0 tb0 tb1 tb2 tb3 tb4 tb5 td0 td1 td2 td3 td4 td5 trim_array
-CL dec 0 5f
+* photodiode: dark in the window but for the bench's current, which sets A - B
+xpd pd 0 photodiode
+vwin win 0 pulse(0 1 50.5n 0.2n 0.2n 299n 400n)
+vlev lev 0 dc 0
+biph pd 0 i = 1e-6*v(lev)*v(win)
 
-* wiring on XP and XN, which the leaf schematics lack: an estimate from the
-* extracted core (see the core trim bench)
-CWP xp 0 {cwire}
-CWN xn 0 {cwire}
+xdut vdd 0 pd ibias vsp rst clr sel cond condb ben benb s1 s1b s2 s2b injb
++ half cmp cmpb trim0 trim1 trim2 trim3 trim4 trim5 dec cesint_core
+cdec dec 0 10f
 
 .control
 set num_threads=1
+save v(dec) v(xdut.a) v(xdut.b)
 let half = vdd/2
-let vcol = 0
-let tcm = 0
-let c = 0
-let bit0 = 0
-let bit1 = 0
-let bit2 = 0
-let bit3 = 0
-let bit4 = 0
-let bit5 = 0
+let f = 0
+let ts = 0
+let ta = 0
+let tq = 0
+let dab = 0
+let vdec = 0
+let d0 = 0
+let d1 = 0
+let slope = 0
+let lv = 0
 let lo = 0
 let hi = 0
 let mid = 0
 let n = 0
+let c = 0
+let bit = 0
+let rest = 0
+let kbit = 0
+let w = 0
+let k = 0
+let hlo = 0
+let hhi = 0
 let t = 0
-let vdec = 0
+let tnow = 0
+let broken = 0
+let ok = 1
+let vcm = 0
+let thr = 0*vector(3)
+let codes = 0*vector(3)
+let codes[0] = 32
+let codes[1] = 33
+let codes[2] = 31
 
-* common mode from the front end
-save v(fecol) v(ferst)
-tran 0.1n 480n
-meas tran trstf when v(ferst)=$&half fall=1 from=400n
-let tcm = trstf + 25n
-meas tran colv find v(fecol) at=$&tcm
-let vcol = colv
-echo "vcm_v = $&vcol"
-destroy $curplot
-alterparam vcm = $&vcol
+* frames 0 and 1 settle the bias and the node, frames 2 and 3 give A - B
+* per microampere of window current
+let tend = 40*frame
+let ts = 2*frame + 360n
+stop when time > $&ts
+tran 0.5n $&tend
+let f = 2
+let ta = f*frame + 290n
+meas tran va find v(xdut.a) at=$&ta
+meas tran vb find v(xdut.b) at=$&ta
+let d0 = va - vb
+let vcm = va
+let lv = 0.5
+alter vlev dc = $&lv
+let f = 3
+let ts = f*frame + 360n
+delete all
+stop when time > $&ts
+resume
+let tnow = time[length(time) - 1]
+if tnow > ts + 1n
+  let ok = 0
+end
+let ta = f*frame + 290n
+meas tran va find v(xdut.a) at=$&ta
+meas tran vb find v(xdut.b) at=$&ta
+let d1 = va - vb
+let slope = (d1 - d0)/0.5
+let t = slope*1000
+echo "mv_per_ua = $&t"
+echo "vcm_v = $&vcm"
 
-save v(dec)
-foreach code 31 32 33
-  * code bits
-  let c = $code
-  let bit0 = c - 2*floor(c/2)
-  let bit1 = floor(c/2) - 2*floor(c/4)
-  let bit2 = floor(c/4) - 2*floor(c/8)
-  let bit3 = floor(c/8) - 2*floor(c/16)
-  let bit4 = floor(c/16) - 2*floor(c/32)
-  let bit5 = floor(c/32)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
-  alterparam b5 = $&bit5
-  * bisection over +/-20 mV, 12 strobes
-  let lo = -20m
-  let hi = 20m
-  let n = 0
-  while n < 12
+* per code: code and HALF set in the reset, then a bisection of the window
+* current over a span about the threshold that the codes so far predict
+let k = 0
+while k < 3
+  let c = codes[k]
+  let rest = c
+  let kbit = 0
+  while kbit < 6
+    let bit = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    let t = bit*vdd
+    if kbit = 0
+      alter vt0 dc = $&t
+    end
+    if kbit = 1
+      alter vt1 dc = $&t
+    end
+    if kbit = 2
+      alter vt2 dc = $&t
+    end
+    if kbit = 3
+      alter vt3 dc = $&t
+    end
+    if kbit = 4
+      alter vt4 dc = $&t
+    end
+    if kbit = 5
+      alter vt5 dc = $&t
+    end
+    let kbit = kbit + 1
+  end
+
+  * span about the prediction
+  if k = 0
+    let mid = d0
+    let w = 12e-3
+    let n = 9
+  else
+    let mid = thr[0] + (c - 32)*1e-3
+    let w = 4e-3
+    let n = 7
+  end
+  let lo = mid - w
+  let hi = mid + w
+  let hlo = -1
+  let hhi = -1
+  while n > 0
     let mid = (lo + hi)/2
-    alterparam vd = $&mid
-    reset
-    tran 0.05n 44n
-    let vdec = v(dec)[length(v(dec)) - 1]
+    let lv = 0.5*(mid - d0)/(d1 - d0)
+    alter vlev dc = $&lv
+    let f = f + 1
+    let ta = f*frame + 290n
+    let tq = f*frame + 345n
+    let ts = f*frame + 360n
+    delete all
+    stop when time > $&ts
+    resume
+    let tnow = time[length(time) - 1]
+    if tnow > ts + 1n
+      echo "model trim: a frame ran past its stop"
+      let ok = 0
+    end
+    meas tran va find v(xdut.a) at=$&ta
+    meas tran vb find v(xdut.b) at=$&ta
+    meas tran vdec find v(dec) at=$&tq
+    let dab = va - vb
     if vdec > half
       let hi = mid
+      let hhi = dab
     else
       let lo = mid
+      let hlo = dab
     end
-    destroy $curplot
-    let n = n + 1
+    let n = n - 1
   end
-  let t = 1000*(lo + hi)/2
-  * a threshold at either end of the search is no threshold
-  if abs(t) < 19.9
-    echo "thr_c{$code}_mv = $&t"
+
+  * threshold between the last frames on each side, on the measured A - B
+  if hhi = -1
+    echo "model trim: code $&c never decided high within its span"
+    let ok = 0
+  else
+    if hlo = -1
+      echo "model trim: code $&c never decided low within its span"
+      let ok = 0
+    else
+      let thr[k] = (hlo + hhi)/2
+    end
   end
+  let t = 1000*thr[k]
+  if ok = 1
+    echo "thr_c{$&c}_mv = $&t"
+  end
+  let k = k + 1
 end
+
 .endc
+
 .end
