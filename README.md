@@ -247,7 +247,7 @@ spare.
 | Fault | Slip | Caught by |
 |---|---|---|
 | tail_reset_off | the comparator's tail reset left as a dummy, gate on VSS | strobe_history (history bench) |
-| trim_msb_doubled | both bit-5 chains generated at the bit-5 size instead of the bit-4 size | model_calibration (model bench) |
+| trim_cell_wrong_bit | the second bit-4 cell of bit 5 drawn on bit 4's gate line | model_calibration (model bench) |
 | trim_lsb_first | the trim search tries its bits from the least significant up | logic_bench |
 | pd_via_missing | the via from PD's m4 strap to its m3 drop left out of the layout | LVS of cesint_core |
 
