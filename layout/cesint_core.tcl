@@ -817,7 +817,7 @@ set ::series 2
 # carries the fixed wiring of its bars, vias and switch on Y (about 1.3 fF
 # in a one-unit cell against 0.4 fF a unit in the 16-unit cells, in the
 # C-only extraction of commit 9775f6b)
-set ::units {0 1.31 1 1.22 2 1.16 3 1.13 h 1.31}
+set ::units {0 1.31 1 1.22 2 1.15 3 1.13 h 1.31}
 set ::chain {x}
 for {set k 1} {$k < $::series} {incr k} {lappend ::chain z$k}
 set ::mim_px [expr {$::unit + 3.06}]

@@ -57,7 +57,7 @@ CHAINS = [("%d" % bit, 2 ** bit, "Q%d" % bit) for bit in range(BITS - 1)] + \
 
 # cells of one or two units carry the fixed wiring of their bars, vias and
 # switch on Y over fewer units, so their MIMs are larger (extracted core)
-UNIT_OF = {"0": 1.31, "1": 1.22, "2": 1.16, "3": 1.13, "h": 1.31}
+UNIT_OF = {"0": 1.31, "1": 1.22, "2": 1.15, "3": 1.13, "h": 1.31}
 
 # title and notes
 text(-600, -900, "trim_array: 6-bit binary-weighted capacitive trim on one integration node", 0.5)

@@ -125,9 +125,9 @@ C {devices/lab_pin.sym} 420 40 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 10 0 0 {name=l12 sig_type=std_logic lab=Q1}
 C {devices/lab_pin.sym} 420 10 0 1 {name=l13 sig_type=std_logic lab=VSS}
 T {chain 2, 4 units} 810 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -230 0 0 {name=C0_2 model=cap_mim_m3_1 W=1.16 L=1.16 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -230 0 0 {name=C0_2 model=cap_mim_m3_1 W=1.15 L=1.15 MF=4 spiceprefix=X}
 N 800 -300 800 -260 {lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -130 0 0 {name=C1_2 model=cap_mim_m3_1 W=1.16 L=1.16 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -130 0 0 {name=C1_2 model=cap_mim_m3_1 W=1.15 L=1.15 MF=4 spiceprefix=X}
 N 800 -200 800 -180 {lab=Z2_1}
 N 800 -180 800 -160 {lab=Z2_1}
 N 800 -180 900 -180 {lab=Z2_1}
