@@ -5,8 +5,10 @@ The plan was reviewed before design work by readers who had only the
 specification and the plan. Rows 1 to 11 come from that reading, rows 12 to
 24 from reading the first cut at its netlists, benches and waveforms, and
 rows 25 to 31 from the reading that led to revision 2, in which the
-set-point charge moved onto the integrating node, and rows 32 to 35 from
-its runs. Each row is a failing case that was
+set-point charge moved onto the integrating node, rows 32 to 35 from
+its runs, and rows 36 to 45 from the reading of revision 3, which adds the
+transmission-gate set point, HALF, the new frame order and the trim arrays
+drawn from identical unit chains. Each row is a failing case that was
 worked through, the change it caused, and the bench or test that now covers
 it. Severity follows the effect on a binding row: high breaks one outright,
 medium breaks one at a corner or in some wake-ups, low is a wrong formula or
@@ -165,8 +167,10 @@ note. Where revision 2 replaced a fix, the row says so.
        code and +/-26.0 mV with low passives up to 1.39 mV and +/-44.9 mV
        with high passives (make crossings). The extracted core adds about
        95 fF of wiring on XP and XN, which no trim bench sees; its mismatch
-       run trims codes 23 to 53 and lands within 1.72 mV.
-     - trim rows at every corner; make crossings; offset_calibrated_mismatch
+       run trims codes 23 to 53 and lands within 1.72 mV. Revision 3 moves
+       the trim rows onto the extracted core (rows 43 and 44).
+     - core_trim rows at every corner; make crossings;
+       offset_calibrated_mismatch
    * - 17
      - medium
      - The matched S1 and S2 delay is shortest at fast (about 9 ns) where the
@@ -322,11 +326,8 @@ note. Where revision 2 replaced a fix, the row says so.
        calibration and decision strobes alike, so the search still
        truncates: the residual lies between 0 and 1 step, one-sided, and
        the mismatch runs show a mean offset near -1 mV.
-     - Not fixed. No figure misses it: the worst offset of the mismatch run
-       is 1.72 mV against 3 mV. A half unit switched by INJB, present only
-       in calibration strobes, would make the search round; it changes the
-       trim array, the layout and the model, and the README lists it as a
-       known limitation.
+     - Replaced in revision 3 by row 39: a half unit switched by HALF in
+       calibration frames only makes the search round.
      - offset_calibrated_mismatch
    * - 33
      - medium
@@ -359,8 +360,137 @@ note. Where revision 2 replaced a fix, the row says so.
        VSP, and the trip sits at 1.62 uA in place of 1.88 uA. The 1/0.35 um
        lvt PMOS that takes BP to VSP has too little overdrive at -40 C to
        settle within the window.
-     - Not fixed. VSP is 0.94 V in every bench and the specification sets
-       no range for it; the datasheet asks for 0.9 V or above. A wider
-       switch or a transmission gate, with the set point redrawn, is the
-       fix if a lower VSP is needed.
+     - Replaced in revision 3 by rows 41 and 45: a transmission gate
+       passes VSP from 0.3 to 1.5 V.
      - make datasheet: trip against VSP (doc/trip_vsp.png)
+   * - 36
+     - high
+     - With a shorter window, S2 closed during the reset, so A was held with
+       both hold capacitors on COL and the sink current went into charging
+       them. A missed part of the lag that B carries, and the trip sat 3.2
+       to 3.4% (100 ns window) and 5.9 to 9.3% (50 ns window) below
+       Csp VSP / T in reduced front-end decks. INJ 25 ns before B's hold left
+       0.9 to 3.0 mV of the set-point step unsettled at VSP = 1.5 V.
+     - Revision 3. On the falling edge on which S1 opens, S2 closes and then
+       INJ rises, each after the one before by the drivers' delays, so each
+       sample sees one capacitor and the set-point step settles over the
+       whole window. The order holds in the 200 ns window too.
+     - switch_order: sampling_order and injection_order (project rows, S2
+       closing 1.0 to 1.1 ns after S1 opens and INJ 1.5 to 2.6 ns after S2
+       closes at the corners); trip_vsp at the corners (mode 00). The 100
+       and 50 ns windows are not built yet.
+   * - 37
+     - high
+     - A change of WIN while EN is high restarted calibration with the laser
+       lit at the trip: A - B of about 130 mV against a trim range of about
+       35 mV ran the search to an end code, and the trip came back 25% high
+       with READY high.
+     - WIN is registered at frame 0 after EN rises, and a later change drops
+       READY within two frames until EN falls without starting a search.
+       This comes with the window modes, which are not built yet.
+     - Not covered yet: the logic bench will drive WIN changes in
+       mid-decision and mid-calibration once the modes are built.
+   * - 38
+     - medium
+     - The gap between A in calibration and A at the trip grows with the trip
+       current, from 17 to 21 mV in the 200 ns window to 111 mV in the 50 ns
+       window at VSP = 1.5 V and -39 mV there at 0.3 V. A bound over
+       +/-50 mV could not see it, and running COND up to A's hold would leave
+       about 16 mV of COL's lag to relax inside the dark window.
+     - A row holds the comparator's threshold to 0.02 mV/mV over -50 to
+       +120 mV about the calibration common mode, and the calibrated trip is
+       judged in percent of Csp VSP / T from VSP = 0.3 to 1.5 V.
+     - trim: threshold_common_mode (project row, block bench at codes 16, 32
+       and 48); trip_vsp in percent at VSP = 0.3, 0.94 and 1.5 V
+   * - 39
+     - medium
+     - A fixed half-step imbalance in the trim array moves calibration and
+       decision strobes alike, so the search still truncates: the revision 2
+       mismatch run read offsets of one sign, -1.72 to -0.15 mV.
+     - A half-step unit on one integration node, switched by the logic
+       (HALF) in calibration frames only, turns truncation into rounding. The
+       model takes the same rule in place of its (code - 31.5).
+     - whole: offset_rounding (project row, signed offset without mismatch);
+       offset_calibrated_mismatch and offset_goal_mismatch (signed offsets
+       of both signs); core_trim: trim_half_shift (-0.47 mV, -0.49 step at
+       typical); logic bench (HALF in the frame table); model:
+       model_calibration
+   * - 40
+     - medium
+     - A trip row within 2% of Csp VSP / T at VSP = 0.3 V allows 0.85 mV at
+       the sampled difference, less than the comparator's offset, so it would
+       fail on the comparator rather than on the switch that it was meant to
+       judge.
+     - The set-point path is judged by its charge, Q_sp / VSP within 1% of
+       its value at 0.94 V, and the calibrated trip by its own row, within 5%.
+     - trip_vsp: qsp_linearity and trip_vsp (project rows, printed apart at
+       VSP = 0.3, 0.94 and 1.5 V)
+   * - 41
+     - high
+     - The PMOS-only set-point switch passed 0.001 pC instead of 0.12 pC at
+       VSP = 0.3 V, and at 0.6 V the trip sat at 1.029 uA against 0.933 uA
+       (+10%, 7.35 mV of offset) at typical. This replaces row 35.
+     - A transmission gate of lvt devices takes BP to VSP and an nfet_01v8
+       holds it at VSS, break before make, from a driver of its own
+       (driver_bbm).
+     - trip_vsp at VSP = 0.3, 0.94 and 1.5 V; sp_ron: setpoint_ron (project
+       row); make datasheet: trip against VSP (doc/trip_vsp.png)
+   * - 42
+     - medium
+     - At sf, 1.62 V, -40 C the revision 2 build read 2.88 mV of offset
+       without mismatch. Runs with the trim forced and the frame varied split
+       it into 1.75 mV of truncation at code 31 (row 44) and 1.5 mV of
+       set-point charge lost in the switch (row 45), less 0.4 mV of sampling
+       and wiring. The crossings had no sf or fs corner.
+     - Rows 39, 44 and 45. The crossings add sf and fs at 1.62 V at both
+       temperature ends and sf at 1.98 V and 85 C.
+     - make crossings at the ten crossings, recorded in the README
+   * - 43
+     - low
+     - The trim step was 1.18 mV at ff, 1.62 V, -40 C and 1.30 mV at sf,
+       1.62 V, -40 C on the schematic, above the 0.7 to 1.0 mV budget, and
+       0.95 mV at ff, 1.62 V, 85 C, so shrinking the unit alone leaves no
+       margin at either end.
+     - The trim unit is two MIMs in series, each cell's MIM sized from the
+       extraction so that every bit is binary with its wiring. The step's
+       spread over process and temperature still follows the pair's I/gm and
+       the passives, so it is not closed at every crossing (README).
+     - core_trim: trim_step at the corners on the extracted core; make
+       crossings
+   * - 44
+     - high
+     - On the extracted core the step from code 31 to 32 was 2.0 mV at sf,
+       1.62 V, -40 C, against 0.5 to 0.8 mV for its neighbours. The
+       extracted bit-5 chains carried 16.7 fF across their first MIM and
+       9 to 12 fF to VSS on their internal nodes, against 9.3 and 4.5 fF for
+       bits 4 and 3. The trim rows ran on the schematic and could not see it.
+     - The arrays are drawn from identical unit chains, bit 5 as two bit-4
+       cells, with the same wiring on every internal node, and the trim rows
+       run on the extracted core with the code driven by the bench.
+     - core_trim: trim_step_carry and trim_step on the extracted core at
+       codes 0, 16, 31, 32, 33, 48 and 63
+   * - 45
+     - high
+     - The set-point switch carries Csp dV_PD/dt while PD ramps, about
+       0.42 uA at the trip. The revision 2 pfet, about 26 kOhm at sf,
+       1.62 V, -40 C, left BP 11 mV below VSP and the set point's charge
+       1.03% short, which the reference instance into a held node did not
+       see. The error, R_on Csp^2 / (C_node T), is four times larger in the
+       50 ns window.
+     - The transmission gate keeps R_on under 2.5 kOhm from VSP = 0.3 to
+       1.5 V at every corner.
+     - sp_ron: setpoint_ron (project row, worst of VSP = 0.3 to 1.5 V);
+       whole: bp_drop (printed, VSP less BP at B's hold)
+   * - 46
+     - low
+     - With the new frame order the set-point step reaches A after its hold
+       through 0.86 fF of wiring from COL and 1.34 fF from B in the sampler
+       layout, so A moves by 0.88 to 1.14 mV between VSP = 0 and 1.5 V at
+       2 uA. It is a 0.5% gain error on A - B that is zero at the trip, and a
+       pair whose INJ rises 25 ns late moves alike, so the order of the edges
+       adds nothing.
+     - Not mended yet: A needs shielding from COL and B in the sampler
+       layout. The row a_vsp judges the edge order alone (the late pair
+       subtracted), and a_vsp_total the whole movement, which stands on
+       signoff/pending.
+     - a_vsp: a_vsp and a_vsp_total at the corners

@@ -268,3 +268,69 @@ Set point short at slow with a low VSP
    -40 C to settle within the window. Not mended: every bench and the
    datasheet use 0.94 V, and the datasheet asks for 0.9 V or above
    (design review row 35).
+
+Revision 3
+----------
+
+Set-point charge depended on the time step
+   ngspice's ``meas integ`` across the switch's edge read 0.1373 pC with a
+   0.1 ns step and 0.1254 pC with 0.5 ns at VSP = 0.3 V, while the waveform
+   integrated to 0.1254 pC in both. The benches now read every set-point
+   charge off the ``integ()`` running integral at both ends of the window.
+
+Break-before-make driver released BP before S1 opened
+   The first driver_bbm dropped HOLD 0.1 ns after its input, while S1 opens
+   about 0.5 ns after the same logic edge, so the hold switch's dip on BP
+   (about 3 mV) reached A. A 0.42/4 pull-down now delays the make edge
+   alone, and HOLD falls 0.3 to 0.5 ns after S1 opens.
+
+INJ turned on before S2 had closed
+   With S2 behind delay_rise and INJ on driver_bbm alone, the set-point gate
+   closed 0.05 ns before S2 at typical (whole bench). INJ now passes its own
+   delay_rise before driver_bbm, so the make edge comes a whole driver_bbm
+   after S2's: 1.5 to 2.6 ns at the corners (switch_order).
+
+S2 margin at sf, cold
+   With a 1.5 um2 gate load, delay_rise gave S2 only 0.40 ns after S1 at
+   sf, 1.62 V, -40 C. A tuning deck with lumped 15 fF loads had read
+   0.66 ns there, because the extracted core loads S1 more. A 2 um2 load
+   gives at least 0.58 ns everywhere checked.
+
+Unsigned trim wrapped in the model
+   ``(trim - 32)`` on a 6-bit unsigned trim wrapped below code 32, so every
+   negative offset calibrated to code 0 in the logic bench. The term is now
+   taken in real numbers.
+
+Control variable clashed with a net
+   In the logic co-simulation decks a control variable ``half`` clashed
+   with the net ``half`` ("indexing a scalar"). The net is now ``hlf``.
+
+Three-MIM trim unit too small on the extracted core
+   About 95 fF of wiring on XP and XN halved the step, and the range was
+   +/-14 mV. The unit is now two MIMs in series.
+
+Small trim bits weak on the extracted core
+   Each cell carries fixed wiring on Y whatever its size, 1.3 fF for one
+   unit against 0.4 fF a unit in a 16-unit cell, so bits 0 to 3 fell 2 to
+   31% below binary, the carry from code 31 to 32 read 2.2 to 2.7 mV and
+   the whole bench calibrated to 2.28 mV. The small cells' MIMs are now
+   sized from the extraction (1.31 um for bit 0 and the half unit down to
+   1.12 um for bits 4 and 5).
+
+Trim bench read stale frames
+   At fast an accumulated ``stop when time =`` was skipped, so the run went
+   on to the end and later frames re-read old values. The core trim bench
+   now keeps one ``stop when time >`` at a time and prints no figures if a
+   frame ran past its stop.
+
+Model step taken from the schematic
+   Once the trim cells were sized for the wiring that only the layout has,
+   the schematic's carry went negative and the model read a step of
+   0.35 mV, and model_calibration failed at 5.50 mV at fast. The model now
+   takes its step and offset from the extracted core at codes 31 to 33.
+
+A follows the set-point step after its hold
+   A moves 0.9 to 1.1 mV with the set-point step through 2.2 fF of wiring
+   to COL and B in the extracted core. It is a gain error common to the set
+   point and the photocurrent, and zero at the trip. Shielding A in the
+   sampler layout is the fix; it is not drawn yet (design review row 46).
