@@ -60,11 +60,11 @@ doc/cesint_core.png: $(BUILD)/layout/cesint_core.gds scripts/layout_png.py
 	@klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
-# datasheet curves: whole, trim and model at the three corners, the trip at
+# datasheet curves: whole, core trim and model at the three corners, the trip at
 # two more set-point voltages, outside CI
-DATASHEET_RUNS := signoff sim signoff/cesint.toml whole trim model --corner tt,slow,fast --samples 0 -j 8 \
+DATASHEET_RUNS := signoff sim signoff/cesint.toml whole core_trim model --corner tt,slow,fast --samples 0 -j 8 \
   --out $(BUILD)/datasheet
-DATASHEET_VSP := signoff sim signoff/cesint.toml trip --corner tt,slow,fast --at vsp=0.8,1.1 --samples 0 -j 8 \
+DATASHEET_VSP := signoff sim signoff/cesint.toml trip_vsp --corner tt,slow,fast --at vsp=0.3,0.6,1.2,1.5 --samples 0 -j 8 \
   --out $(BUILD)/datasheet_vsp
 
 # the plotting packages are installed here rather than in CI, which draws nothing

@@ -146,7 +146,7 @@ def plot_all(runs, vsp_runs, out):
 
     # trip against VSP
     print("datasheet: trip against VSP", file=sys.stderr)
-    points = trip_points(os.path.join(vsp_runs, "trip"), os.path.join(runs, "whole"), vdds)
+    points = trip_points(os.path.join(vsp_runs, "trip_vsp"), os.path.join(runs, "whole"), vdds)
     fig, ax = plt.subplots(**style)
     for corner, rows in points.items():
         vsp = [r[0] for r in rows]
@@ -176,10 +176,10 @@ def plot_all(runs, vsp_runs, out):
     print("datasheet: trim transfer", file=sys.stderr)
     fig, ax = plt.subplots(**style)
     for corner in CORNERS:
-        rows = thresholds(os.path.join(runs, "trim", corner, "run.log"))
+        rows = thresholds(os.path.join(runs, "core_trim", corner, "run.log"))
         ax.plot([r[0] for r in rows], [r[1] for r in rows], "o-", color=colours[corner], ms=3, label=corner)
     ax.set_xlabel("trim code")
-    ax.set_ylabel("threshold (mV)")
+    ax.set_ylabel("threshold at A - B (mV)")
     ax.legend(fontsize=7)
     save(fig, "trim_transfer.png")
 
