@@ -67,11 +67,13 @@ DATASHEET_RUNS := signoff sim signoff/cesint.toml whole core_trim model --corner
 DATASHEET_VSP := signoff sim signoff/cesint.toml trip_vsp --corner tt,slow,fast --at vsp=0.3,0.6,1.2,1.5 --samples 0 -j 8 \
   --out $(BUILD)/datasheet_vsp
 
-# the plotting packages are installed here rather than in CI, which draws nothing
+# the plotting packages are installed here rather than in CI, which draws nothing;
+# a row that misses does not stop the curves, while a run that left no data
+# stops the plots
 datasheet: all
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib scipy
-	$(DATASHEET_RUNS)
-	$(DATASHEET_VSP)
+	-$(DATASHEET_RUNS)
+	-$(DATASHEET_VSP)
 	python3 scripts/datasheet_plots.py --runs $(BUILD)/datasheet/spec --vsp $(BUILD)/datasheet_vsp/spec -o doc
 
 # whole bench at typical

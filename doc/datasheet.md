@@ -7,10 +7,10 @@ charge Csp VSP on the same node, samples the node twice through a source
 follower, and decides once every 400 ns, 2.5 million times a second, whether
 the photocurrent was above the set point. At every enable it first trims its
 comparator's offset in seven calibration frames. The trip is Csp VSP / T,
-1.958 uA at typical with VSP = 0.94 V, whatever the photodiode's capacitance
-or the follower's gain.
+1.957 uA at typical with VSP = 0.94 V and linear in VSP from 0.3 to 1.5 V,
+whatever the photodiode's capacitance or the follower's gain.
 
-![cesint_core layout, 210.3 x 109.2 um](cesint_core.png)
+![cesint_core layout, 210.3 x 113.7 um](cesint_core.png)
 
 ## Pins
 
@@ -20,7 +20,7 @@ or the follower's gain.
 | EN | input | enable, active high |
 | CLK | input | 20 MHz; one frame is 8 cycles |
 | IBIAS | input | 5 uA sunk by the IP, blocked while EN is low |
-| VSP | input | set-point voltage, 0.94 V for a 1.96 uA trip at typical |
+| VSP | input | set-point voltage, 0.3 to 1.5 V; the trip is Csp VSP / T |
 | PD | analog | integrating node, to the photodiode's cathode |
 | READY | output | high from the first valid decision until EN falls |
 | ABOVE | output | 1 when the last frame's photocurrent was above the set point |
@@ -32,21 +32,31 @@ or the follower's gain.
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Photodiode | 1 pF junction at the reset level (the trip with 2 pF moves by 0.02%) |
+| Photodiode | 1 pF junction at the reset level (the trip with 2 pF moves by 0.07%) |
 | EN | low while VDD ramps and for three clock cycles after: there is no power-on reset |
-| VSP | 0.94 V as signed off; see the trip curve for other values |
+| VSP | 0.3 to 1.5 V, from a source of at most 1 kOhm with 1 nF at the pin |
+| Trip range | about 0.63 to 3.1 uA at typical over that VSP range; Csp moves with the MIM's corner (0.370 pF at fast to 0.471 pF at slow) |
+
+The set point takes Csp VSP from VSP in every decision frame, 0.63 pC at
+1.5 V, which is 1.6 uA on average at 2.5 MHz. Through 1 kOhm that sets VSP
+1.6 mV low at 1.5 V, 0.1% of the trip. The 1 nF at the pin holds each
+frame's step to 0.6 mV while the gate closes. The gate's R_on is 0.43 to
+1.89 kOhm from VSP = 0.3 to 1.5 V at the corners, so BP sits 0.05 to
+0.58 mV below VSP while the node integrates at the trip.
 
 ## Timing
 
-A frame is 8 clock periods. RST holds the node in reset in slots 7 and 0;
+A frame is 8 clock periods. RST holds the node in reset in slots 7 and 0.
 S1 holds A 25 ns after RST falls and S2 holds B four clock periods later, on
-falling clock edges; on the edge that holds A, S2 closes and then INJ lifts
-the node by Csp VSP / C_node, and INJ falls when the reset starts; the
-comparator decides in slot 6, and ABOVE takes the decision at the next
-frame's first edge. EN is synchronised in two gated clock cycles; the first
-frame starts 110 ns after EN rises, frame 0 warms up, frames 1 to 6 decide
-one trim bit each, most significant first, and READY rises with the first
-decision, 3.31 us after EN at every corner.
+falling clock edges. On the edge that holds A, S2 closes and then the
+set-point gate lifts the node by Csp VSP / C_node, each at least 1 ns after
+the one before, and INJ falls when the reset starts. The comparator decides
+in slot 6, and ABOVE takes the decision at the next frame's first edge. EN is
+synchronised in two gated clock cycles. The first frame starts 110 ns after
+EN rises, frame 0 warms up, frames 1 to 6 decide one trim bit each, most
+significant first, with a half-step unit switched in (HALF) so that the
+search rounds, and READY rises with the first decision, 3.31 us after EN at
+every corner.
 
 ![trim code after each calibration frame, whole bench on the extracted core](startup.png)
 
@@ -56,58 +66,64 @@ Minimum, typical and maximum over the tt, slow (ss, 1.62 V, -40 C) and fast
 (ff, 1.98 V, 85 C) corners. "Extracted" is the Magic C-only extraction of
 cesint_core with the switch drivers and the logic from their schematics,
 "schematic" the leaf schematics alone, and "model" cesint_model with its
-parameters from block runs at the same corner. Runs: CI is the CI run named
-in the README's results table; DS is `make datasheet` (whole, trim and model
-at the three corners, and the trip at VSP 0.8 and 1.1 V).
+parameters from block runs at the same corner. Runs: CI is the CI run of
+22d7ec6 named in the README's results table; DS is `make datasheet` at
+b4ae5f1 (whole, core trim and model at the three corners, and the trip at
+VSP 0.3, 0.6, 1.2 and 1.5 V), which gave the same figures as CI where both
+ran.
 
 | Parameter | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Trip current, VSP 0.94 V | 1.731 | 1.958 | 2.201 | uA | extracted | DS |
-| Set point Csp VSP / T, measured | 1.737 | 1.966 | 2.211 | uA | extracted | DS |
-| Offset at A - B after calibration | 0.44 | 0.58 | 0.59 | mV | extracted | DS |
-| Same, 10 fixed-seed mismatch samples a corner, worst | | | 1.72 | mV | extracted | CI |
-| Sampled difference per uA | 61.3 | 67.0 | 78.6 | mV/uA | extracted | DS |
-| Enable to first valid decision | 3.31 | 3.31 | 3.31 | us | extracted | DS |
+| Trip current, VSP 0.94 V | 1.739 | 1.957 | 2.205 | uA | extracted | CI, DS |
+| Set point Csp VSP / T, measured | 1.733 | 1.962 | 2.203 | uA | extracted | CI, DS |
+| Calibrated trip against the set point, VSP 0.3 to 1.5 V | -0.82 | | +0.67 | % | extracted | CI |
+| Offset at A - B after calibration | 0.12 | 0.36 | 0.46 | mV | extracted | CI, DS |
+| Same, 10 fixed-seed mismatch samples a corner, signed | -0.40 | | +0.74 | mV | extracted | CI |
+| Sampled difference per uA | 57.7 | 66.1 | 80.5 | mV/uA | extracted | CI, DS |
+| Enable to first valid decision | 3.31 | 3.31 | 3.31 | us | extracted | CI |
 | Follower gain | 0.850 | 0.851 | 0.851 | V/V | extracted | CI |
 | Linear range at the node (slow) | | 0.539 | | V | extracted | CI |
-| Active power (tt) | | 48.5 | | uW | extracted, gate-level logic | CI |
-| Power-down current (fast, 85 C) | | | 0.013 | uA | extracted, gate-level logic | CI |
-| Decision noise sigma at A - B, estimate from .noise | 0.29 | 0.37 | 0.42 | mV | extracted | CI |
-| Comparator decision time at 1 mV | 2.67 | 3.75 | 6.04 | ns | schematic | CI |
-| Trim step about mid-scale | 1.08 | 1.10 | 1.10 | mV | schematic | DS |
-| Trim range either side of mid-scale | 34.2 | 35.2 | 35.3 | mV | schematic | DS |
-| Decision probability, 10 to 90% width | 13.2 | 15.0 | 14.4 | nA | model | DS |
-| Bang-bang loop, 10 nA steps: peak to peak | | 40 | | nA | model | DS |
-| Worst of 1000 noisy calibrations | 1.78 | 1.95 | 2.01 | mV | model | DS |
+| Active power (tt) | | 50.2 | | uW | extracted, gate-level logic | CI |
+| Power-down current (fast, 85 C) | | | 0.014 | uA | extracted, gate-level logic | CI |
+| Decision noise sigma at A - B, estimate from .noise | 0.28 | 0.36 | 0.41 | mV | extracted | CI |
+| Comparator decision time at 1 mV | 2.88 | 4.11 | 6.72 | ns | schematic | CI |
+| Set-point gate R_on, VSP 0.3 to 1.5 V | 0.43 | 0.61 | 1.89 | kOhm | schematic | CI |
+| Trim step about mid-scale | 0.910 | 0.970 | 1.033 | mV | extracted | CI, DS |
+| Trim range either side of mid-scale | 30.7 | 32.6 | 33.4 | mV | extracted | CI, DS |
+| HALF's shift at code 32 | 0.39 | 0.49 | 0.51 | step | extracted | CI |
+| Decision probability, 10 to 90% width | 12.2 | 13.3 | 13.2 | nA | model | CI |
+| Bang-bang loop, 10 nA steps: peak to peak | | 40 | | nA | model | CI |
+| Worst of 1000 noisy calibrations | 1.25 | 1.57 | 1.39 | mV | model | CI |
 
-The width row lists slow, typical and fast in that order, since the width
-is not monotonic over the corners.
+The width and calibration rows list slow, typical and fast in that order,
+since they are not monotonic over the corners. The trim step at slow is
+3% above its budget of 1.0 mV (README, open items).
 
 ## Curves
 
-Trip against VSP: points are the whole bench's trip, lines the set-point
-charge measured in the same runs over the window (extracted, DS). At slow
-with VSP = 0.8 V the set-point switch, a 1/0.35 um lvt PMOS, does not pass
-VSP within the window: the measured charge is 78% of Csp VSP and the trip
-sits at 1.62 uA. Keep VSP at 0.9 V or above; 0.94 to 1.1 V is linear at
-every corner.
+Trip against VSP: points are the whole bench's calibrated trip, lines the
+set-point charge measured in the same runs over the window (extracted, DS).
 
 ![trip against VSP](trip_vsp.png)
 
-Trim transfer: the comparator's threshold against trim code, on the
-comparator and trim array schematics (DS). The extracted core adds about
-95 fF of wiring on XP and XN that these runs do not see.
+Trim transfer: the comparator's threshold at A - B against trim code, in
+calibration frames on the extracted core with the code driven by the bench
+(DS).
 
 ![trim transfer](trim_transfer.png)
 
 Decision probability against photocurrent, with the comparator's noise,
-kT/C and shot noise, 200 frames a point (model, DS).
+kT/C and shot noise, 200 frames a point, and a probit fit to each corner's
+counts (model, DS). The fit puts the trip at 1.9681, 2.2205 and 1.7457 uA
+and its sigma at 5.2, 4.8 and 5.1 nA at tt, slow and fast, which is 0.35,
+0.28 and 0.40 mV at A - B through the model's mV per uA, in line with the
+.noise estimate.
 
 ![decision probability](probability.png)
 
 Bang-bang loop: the laser current steps 0.1 mA up or down each frame on
 ABOVE, which moves the monitor current by 10 nA; it reaches the set point
-in about 200 frames and then cycles with a period of 2.65 frames (model, tt,
+in about 200 frames and then cycles with a period of 2.7 frames (model, tt,
 DS).
 
 ![bang-bang loop](bangbang.png)
