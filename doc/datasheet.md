@@ -106,6 +106,17 @@ set-point charge measured in the same runs over the window (extracted, DS).
 
 ![trip against VSP](trip_vsp.png)
 
+| VSP (V) | 0.3 | 0.6 | 0.94 | 1.2 | 1.5 |
+|---|---|---|---|---|---|
+| Trip at tt (uA) | 0.6214 | 1.2490 | 1.9566 | 2.5005 | 3.1287 |
+| Trip at slow (uA) | 0.7065 | 1.4113 | 2.2054 | 2.8127 | 3.5186 |
+| Trip at fast (uA) | 0.5572 | 1.1111 | 1.7389 | 2.2190 | 2.7729 |
+| Error against Q_sp / T at tt, slow, fast (%) | -0.82, +0.41, +0.67 | -0.21, +0.39, +0.43 | -0.28, +0.10, +0.33 | -0.17, -0.01, +0.25 | -0.03, +0.09, +0.22 |
+
+The trip's error in percent grows at low VSP because the calibration's
+residual, a fraction of a millivolt at A - B, is a larger share of a smaller
+set point (whole bench and trip_vsp bench, extracted core, DS).
+
 Trim transfer: the comparator's threshold at A - B against trim code, in
 calibration frames on the extracted core with the code driven by the bench
 (DS).
