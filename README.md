@@ -166,7 +166,56 @@ one corner cannot be a row); and A's whole movement against VSP, which is
 wiring after A's hold (design review row 46).
 ## Crossings
 
-CROSSINGS_TABLE
+The specification's ranges allow crossings that the three sign-off corners
+do not reach. `make crossings` runs each block's shortest bench and the whole
+bench once at each of them, outside CI, through benches/crossings.toml, and
+writes build/crossings.md. The figures below are from that run at commit
+033f1a3 (the design of the CI run), at VSP 0.94 V:
+
+    signoff sim benches/crossings.toml follower linearity core_offset comparator history trim core_trim \
+      sp_ron a_vsp powerdown switch_order whole --corner ss_hot,ff_cold_low_supply,ff_hot_low_supply, \
+      tt_high_passives,tt_low_passives,sf_cold_low_supply,sf_hot_low_supply,fs_cold_low_supply, \
+      fs_hot_low_supply,sf_hot_high_supply --samples 0 -j 3 --out build/crossings
+
+The ss and ff crossings keep their process corner's passives, the tt ones
+move the passives alone, and the sf and fs ones have typical passives. The
+comparator and trim block benches run the leaves' schematics with their
+common mode from a front-end run at the same crossing; every other bench runs
+the extracted core. Every run finished.
+
+| Figure | ss 1.62 V 85 C | ff 1.62 V -40 C | ff 1.62 V 85 C | tt, high passives | tt, low passives | sf 1.62 V -40 C | sf 1.62 V 85 C | fs 1.62 V -40 C | fs 1.62 V 85 C | sf 1.98 V 85 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Follower gain (at least 0.75) | 0.842 | 0.850 | 0.842 | 0.851 | 0.851 | 0.851 | 0.842 | 0.849 | 0.841 | 0.850 |
+| Linear range at the node (V, at least 0.3) | 0.531 | 0.700 | 0.690 | 0.578 | 0.656 | 0.675 | 0.666 | 0.556 | 0.547 | 0.690 |
+| Power-down current (uA, at most 2) | 0.0023 | 0.0020 | 0.0094 | 0.0025 | 0.0025 | 0.0019 | 0.0055 | 0.0020 | 0.0068 | 0.0074 |
+| Wrong decisions, overload, recovery | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Start-up (us, at most 5) | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
+| Trim code after calibration | 32 | 32 | 33 | 32 | 33 | 32 | 32 | 32 | 33 | 33 |
+| Offset after calibration, signed (mV; at most 3, goal 2) | +0.08 | -0.02 | -0.09 | -0.24 | +0.27 | +0.15 | -0.07 | -0.07 | +0.63 | +0.61 |
+| Set point / trip (uA) | 2.204 / 2.205 | 1.733 / 1.732 | 1.733 / 1.732 | 2.206 / 2.202 | 1.733 / 1.736 | 1.961 / 1.963 | 1.961 / 1.960 | 1.961 / 1.959 | 1.961 / 1.971 | 1.962 / 1.970 |
+| Offset before trim, no mismatch (mV) | -0.04 | -0.66 | -1.00 | +0.01 | -0.24 | +0.85 | +0.19 | -0.13 | -0.12 | -0.21 |
+| Comparator tail current held (at least 0.95) | 0.995 | 0.997 | 0.995 | 0.994 | 0.994 | 0.985 | 0.988 | 0.999 | 0.998 | 0.987 |
+| Decision time at 1 mV (ns, at most 20) | 5.36 | 3.43 | 2.88 | 4.70 | 3.60 | 6.78 | 4.89 | 4.17 | 3.67 | 4.46 |
+| Strobe history (mV, at most 0.1) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Threshold against common mode (mV/mV, at most 0.02) | 0.0039 | 0.0011 | 0.0049 | 0.0031 | 0.0020 | 0.0063 | 0.0072 | 0.0011 | 0.0050 | 0.0036 |
+| Trim step about mid-scale (mV, 0.7 to 1.0) | **1.249** | 0.746 | 0.939 | **1.191** | 0.738 | 0.845 | **1.032** | 0.794 | **1.192** | **1.064** |
+| Trim step from code 31 to 32 (mV, 0.7 to 1.0) | **1.217** | 0.771 | 0.973 | **1.159** | 0.757 | 0.844 | **1.033** | 0.740 | **1.164** | **1.098** |
+| Trim range, below and above (mV, at least 22) | 42.3, 42.7 | 23.2, 23.5 | 30.9, 31.1 | 40.5, 40.8 | 25.4, 25.5 | 26.6, 27.1 | 34.4, 34.8 | 29.5, 29.4 | 39.2, 39.7 | 35.2, 35.3 |
+| HALF's shift (step) | 0.48 | 0.30 | 0.44 | 0.45 | 0.47 | 0.26 | 0.46 | 0.60 | 0.45 | 0.44 |
+| Set-point gate R_on, VSP 0.3 to 1.5 V (kOhm, at most 2.5) | 1.03 | 0.66 | 0.63 | 0.61 | 0.61 | 1.31 | 0.86 | 0.83 | 0.74 | 0.56 |
+| VSP less BP at B's hold (mV) | 0.38 | 0.19 | 0.16 | 0.13 | 0.09 | 0.45 | 0.26 | 0.23 | 0.23 | 0.08 |
+| S2 after S1, gate after S2 (ns, at least 0.3 each) | 1.83, 2.96 | 0.72, 1.93 | 1.28, 2.18 | 1.08, 1.90 | 1.08, 1.90 | 0.66, 2.47 | 1.43, 2.65 | 1.01, 2.08 | 1.59, 2.43 | 1.18, 1.75 |
+| A against the set-point step: edge order, whole (mV, at most 0.1) | 0, **0.86** | 0, **1.12** | 0, **1.09** | 0, **0.94** | 0, **1.04** | 0.0001, **1.09** | 0, **1.06** | 0, **0.90** | 0.0001, **0.88** | 0, **1.10** |
+
+Every block works at every crossing, every binding row of the specification
+holds, and the offset stays under the 2 mV goal at every crossing (0.63 mV
+at worst; the revision 2 build read 2.88 mV at sf, 1.62 V, -40 C). The trim
+step misses its budget at five crossings, 1.03 to 1.25 mV, where the
+pair's I/gm and the MIM's corner both run high, while the range holds
+everywhere; those stand on signoff/pending. The signed offset of +0.63 and
++0.61 mV at the two hot fs and sf crossings is 0.53 and 0.57 of the step
+there, inside +/-0.6 step, though outside the 0.42 mV of the offset_rounding
+row. A's whole movement against VSP misses everywhere, as at the corners.
 
 ## Real-number model
 
