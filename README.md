@@ -67,7 +67,7 @@ PD by Csp VSP / C_node. The drivers set that order: delay_rise holds S2's
 closing back by 1.0 to 1.1 ns at the corners, so A is never held with B's
 capacitor on COL, and INJ passes a delay_rise of its own and then
 driver_bbm, which releases HOLD and closes the gate 1.5 to 2.6 ns after S2
-has closed (switch_order bench, CI run of 22d7ec6). B is held at 275 ns and
+has closed (switch_order bench, CI run of cabe350). B is held at 275 ns and
 INJ falls when the reset starts at 350 ns, the gate opening before HOLD
 takes BP back to VSS. The comparator decides in slot 6, and ABOVE takes the
 decision at the next frame's first edge.
@@ -91,11 +91,11 @@ strobes only, so the search ends where a rounding search would.
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit
-22d7ec6 with an empty HOME (`make test`: pytest, then `signoff run
-signoff/cesint.toml` and `signoff run signoff/cesint_core.toml`, 21 minutes
-on 8 cores). Commits after it change documents and the crossings and
-datasheet targets. Decks that include the core run
+The figures below are from the last run of `.ci/run`, on a clean clone of
+commit cabe350 with an empty HOME (`make test`: pytest, then `signoff run
+signoff/cesint.toml` and `signoff run signoff/cesint_core.toml`, 15 minutes
+on 8 cores). Two earlier clean-clone runs of the same design, at 22d7ec6 and
+b4ae5f1, gave the same value for every row. Decks that include the core run
 its Magic extraction (C only) with the switch drivers and the logic from
 their schematics; signoff labels these rows "on the schematic" because the
 drivers are not drawn. The comparator, history and threshold_common_mode
@@ -237,7 +237,7 @@ frames that steps a laser 0.1 mA a frame (10 nA of monitor current), and 1000
 calibrations of parts whose raw offsets are drawn with a 5 mV sigma, with
 noise.
 
-| Figure (model, CI run of 22d7ec6) | tt | slow | fast |
+| Figure (model, CI run of cabe350) | tt | slow | fast |
 |---|---|---|---|
 | Trip, 50% of the decision probability (uA) | 1.9681 | 2.2205 | 1.7457 |
 | Trip of the whole bench on the extracted core (uA) | 1.9566 | 2.2054 | 1.7389 |
@@ -281,7 +281,7 @@ fast Liberty corners, then times the routed design once for each corner with
 OpenRCX parasitics and a 5% early and late derate (flow/cesint_ctrl.sdc). It
 runs as the flow bench, or alone with `bash flow/run.sh`, in about 2.5
 minutes on two cores, and repeated runs give the same routed database. In
-the CI run of 22d7ec6 it routed 91 cells with 0 violations, 1.94 ns of
+the CI run of cabe350 it routed 91 cells with 0 violations, 1.94 ns of
 setup slack and 0.21 ns of hold slack.
 
 | Corner | Liberty | Extraction rules |
