@@ -261,6 +261,15 @@ Slow Liberty corner
    and it matches the project's -40 C slow corner, so the flow times ss at
    -40 C.
 
+Model blind to a slip in the trim arrays
+   The model took one step and an offset from the thresholds at codes 31
+   to 33, so with bit 5's second cell on bit 4's gate line the thresholds
+   no longer rose, the model bench could not fit a step and exited, and
+   the planted fault went uncaught. The model now sums each bit's weight,
+   measured on the extracted core at mid-scale, at the codes one bit away
+   from it and with HALF high, and a threshold outside its predicted span
+   is bisected again over the whole range.
+
 Set point short at slow with a low VSP
    The datasheet's sweep of VSP found that at slow with VSP = 0.8 V the
    reference instance measured 78% of Csp VSP and the trip sat at 1.62 uA.

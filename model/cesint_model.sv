@@ -16,9 +16,17 @@ module cesint_model #(
   parameter real TAU_NS       = 8.38,
   parameter real I_SINK_UA    = 4.88,
   parameter real C_COL_PF     = 1.043,
-  // comparator and trim
+  // comparator and trim: each bit's weight against mid-scale, and HALF's,
+  // binary in STEP_MV unless the block runs give them
   parameter real OFFSET_MV    = 0.0,
   parameter real STEP_MV      = 1.099,
+  parameter real W0_MV        = STEP_MV,
+  parameter real W1_MV        = 2.0 * STEP_MV,
+  parameter real W2_MV        = 4.0 * STEP_MV,
+  parameter real W3_MV        = 8.0 * STEP_MV,
+  parameter real W4_MV        = 16.0 * STEP_MV,
+  parameter real W5_MV        = 32.0 * STEP_MV,
+  parameter real W_HALF_MV    = -0.5 * STEP_MV,
   // noise, sigma at the sampled difference
   parameter real SIGMA_KTC_MV = 0.201,
   parameter real SIGMA_CMP_MV = 0.299,
@@ -34,6 +42,21 @@ module cesint_model #(
   // Offset of the comparator, input-referred at A - B. A bench may assign
   // it between enables, to calibrate many parts with one model.
   real offset_mv = OFFSET_MV;
+
+  // Threshold at A - B for a trim code, in mV: -offset + sum of (b_i - m_i) w_i
+  // + HALF w_h, m the mid-scale code 32. The same equation as threshold_mv in
+  // scripts/model_fit.py.
+  localparam logic [5:0] MID_CODE = 6'd32;
+
+  function automatic real threshold_mv(input logic [5:0] code, input logic with_half);
+    real weight_mv [0:5];
+    real sum_mv;
+    weight_mv = '{W0_MV, W1_MV, W2_MV, W3_MV, W4_MV, W5_MV};
+    sum_mv = -offset_mv + (with_half ? W_HALF_MV : 0.0);
+    for (int i = 0; i < 6; i++)
+      sum_mv += (real'(code[i]) - real'(MID_CODE[i])) * weight_mv[i];
+    return sum_mv;
+  endfunction
 
   // derived constants, volts and nanoseconds
   localparam real LIFT_V    = C_SP_PF * VSP_V / C_NODE_PF;
@@ -133,10 +156,9 @@ module cesint_model #(
     end
 
     // strobe, held by the latch until the next one
-    // HALF adds half a step towards a higher code, so the search rounds.
+    // HALF lowers the threshold by about half a step, so the search rounds.
     if (cmp && !cmp_q && ben)
-      dec = (1.0e3 * (a - b) + offset_mv - (trim - 32.0) * STEP_MV + (half ? 0.5 * STEP_MV : 0.0)
-             + SIGMA_CMP_MV * gauss()) > 0.0;
+      dec = (1.0e3 * (a - b) - threshold_mv(trim, half) + SIGMA_CMP_MV * gauss()) > 0.0;
 
     {rst_q, sel_q, cond_q, s1_q, s2_q, inj_q, cmp_q, clr_q, ben_q} = {rst, sel, cond, s1, s2, inj, cmp, clr, ben};
     iph_q = iph_ua;

@@ -104,12 +104,11 @@ def block_parameters(workdir, header, netlist):
     follower = model_fit.follower_fit(sweep[:, 0], sweep[:, 1], front["reset_v"])
     noise = model_fit.read_figures(run_deck("noise", header, netlist, workdir),
                                    ["cmp_mv", "sampled_mv", "setpoint_ktc_mv", "shot_mv", "sigma_mv"])
-    trim = model_fit.read_figures(run_deck("trim", header, netlist, workdir),
-                                  ["vcm_v", "thr_c31_mv", "thr_c32_mv", "thr_c33_mv"])
+    trim = model_fit.read_figures(run_deck("trim", header, netlist, workdir), ["vcm_v"] + model_fit.TRIM_NAMES)
 
-    # trim: threshold (code - 32) step - offset, about mid-scale
-    fit = model_fit.trim_fit(trim)
-    step, offset = fit["step_mv"], fit["offset_mv"]
+    # trim: each bit's weight against mid-scale, and HALF's
+    fit = model_fit.weight_fit(trim)
+    weights = fit["weights_mv"]
     if front["c_sp_pf"] <= 0 or front["slew_v_per_us"] <= 0 or front["c_node_pf"] <= front["c_sp_pf"]:
         raise FitError("set-point charge, node capacitance or slew out of range")
 
@@ -124,15 +123,27 @@ def block_parameters(workdir, header, netlist):
         "TAU_NS": front["tau_ns"],
         "I_SINK_UA": front["i_sink_ua"],
         "C_COL_PF": front["i_sink_ua"] / front["slew_v_per_us"],
-        "OFFSET_MV": offset,
-        "STEP_MV": step,
+        "OFFSET_MV": fit["offset_mv"],
+        **{f"W{bit}_MV": weight for bit, weight in enumerate(weights)},
+        "W_HALF_MV": fit["half_mv"],
         "SIGMA_KTC_MV": math.hypot(noise["sampled_mv"], noise["setpoint_ktc_mv"]),
         "SIGMA_CMP_MV": noise["cmp_mv"],
     }
     extra = {"slew_v_per_us": front["slew_v_per_us"], "ac_gain": front["ac_gain"],
              "vcm_v": trim["vcm_v"], "noise_sigma_mv": noise["sigma_mv"],
-             "thresholds_mv": {31: trim["thr_c31_mv"], 32: trim["thr_c32_mv"], 33: trim["thr_c33_mv"]}}
+             "thresholds_mv": {(code, half): trim[model_fit.trim_name(code, half)]
+                               for code, half in model_fit.TRIM_POINTS}}
     return params, extra
+
+
+def weights_of(params):
+    return [params[f"W{bit}_MV"] for bit in range(model_fit.BITS)]
+
+
+def mean_step_mv(params):
+    """Threshold's move per code from code 0 to 63, the step that sizes the probability sweep"""
+    return (model_fit.threshold_mv(63, params["OFFSET_MV"], weights_of(params), params["W_HALF_MV"])
+            - model_fit.threshold_mv(0, params["OFFSET_MV"], weights_of(params), params["W_HALF_MV"])) / 63.0
 
 
 # model records
@@ -143,7 +154,7 @@ def run_records(workdir, params, seed):
     setpoint = 1e3 * params["C_SP_PF"] * params["VSP_V"] / WINDOW_NS
     mv_per_ua = params["GAIN"] * WINDOW_NS / params["C_NODE_PF"]
     sigma_mv = math.sqrt(params["SIGMA_KTC_MV"] ** 2 + params["SIGMA_CMP_MV"] ** 2)
-    half = (2.0 * params["STEP_MV"] + 5.0 * sigma_mv) / mv_per_ua
+    half = (2.0 * abs(mean_step_mv(params)) + 5.0 * sigma_mv) / mv_per_ua
     sweep = dict(params, SEED=seed,
                  SWEEP_FROM_UA=setpoint - half, SWEEP_STEP_UA=2.0 * half / (SWEEP_POINTS - 1),
                  SWEEP_POINTS=SWEEP_POINTS, SWEEP_FRAMES=SWEEP_FRAMES,
@@ -175,12 +186,12 @@ def run_records(workdir, params, seed):
 
 
 def write_trim_transfer(workdir, params, thresholds):
-    """Threshold at A - B against code: the model's line and the comparator's measured points"""
+    """Threshold at A - B against code, HALF low: the model's sum of weights and the comparator's measured points"""
     with open(os.path.join(workdir, "trim_transfer.csv"), "w") as handle:
         handle.write("code,model_mv,measured_mv\n")
         for code in range(64):
-            model = model_fit.threshold_mv(code, params["STEP_MV"], params["OFFSET_MV"])
-            measured = f"{thresholds[code]:.5f}" if code in thresholds else ""
+            model = model_fit.threshold_mv(code, params["OFFSET_MV"], weights_of(params), params["W_HALF_MV"])
+            measured = f"{thresholds[(code, False)]:.5f}" if (code, False) in thresholds else ""
             handle.write(f"{code},{model:.5f},{measured}\n")
 
 
@@ -210,6 +221,11 @@ def main():
         figures.update(model_fit.calibration_figures(
             model_fit.read_csv(os.path.join(workdir, "calibration.csv"),
                                ("run", "raw_offset_mv", "code", "residual_mv", "ready_us"))))
+
+        # noiseless search at the fitted offset, beside the noisy calibrations
+        search = model_fit.search_residual_mv(params["OFFSET_MV"], weights_of(params), params["W_HALF_MV"])
+        progress(f"noiseless search: code {search[0]}, residual {search[1]:+.4f} mV; "
+                 f"noisy worst {figures['cal_worst_mv']:.4f} mV")
     except (FitError, ValueError, OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -217,7 +233,9 @@ def main():
     # figures
     block = {
         "gain": params["GAIN"], "i_sink_ua": params["I_SINK_UA"], "sigma_cmp_mv": params["SIGMA_CMP_MV"],
-        "sigma_ktc_mv": params["SIGMA_KTC_MV"], "step_mv": params["STEP_MV"], "offset_mv": params["OFFSET_MV"],
+        "sigma_ktc_mv": params["SIGMA_KTC_MV"], "step_mv": mean_step_mv(params), "offset_mv": params["OFFSET_MV"],
+        **{f"w{bit}_mv": weight for bit, weight in enumerate(weights_of(params))}, "w_half_mv": params["W_HALF_MV"],
+        "search_code": search[0], "search_residual_mv": search[1],
         "c_sp_pf": params["C_SP_PF"], "c_node_pf": params["C_NODE_PF"], "reset_v": params["V_RESET_V"],
         "col_reset_v": params["COL_RESET_V"], "col_min_v": params["COL_MIN_V"], "tau_ns": params["TAU_NS"],
         "slew_v_per_us": extra["slew_v_per_us"], "c_col_pf": params["C_COL_PF"],

@@ -97,36 +97,77 @@ def follower_fit(pd, col, v_reset, span=0.2, floor=0.0):
 
 # trim
 
-TRIM_CODES = (31, 32, 33)
+MID_CODE = 32
+BITS = 6
+# mid-scale, each code that differs from it in one bit, and mid-scale with HALF high
+TRIM_POINTS = ((32, False), (33, False), (34, False), (36, False), (40, False), (48, False), (31, False),
+               (32, True))
 
 
-def threshold_mv(code, step_mv, offset_mv, half=False):
-    """A - B at which a strobe flips: (code - 32) step - offset, half a step lower while HALF is high"""
-    return (code - 32 - (0.5 if half else 0.0)) * step_mv - offset_mv
+def trim_name(code, half=False):
+    return f"thr_c{code}_half_mv" if half else f"thr_c{code}_mv"
 
 
-def trim_fit(figures):
-    """Trim step and offset from the decision thresholds at codes 31, 32 and 33 (HALF low)"""
-    names = [f"thr_c{code}_mv" for code in TRIM_CODES]
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise FitError(f"no {', '.join(missing)}")
-    low, mid, high = (float(figures[name]) for name in names)
-    if not all(math.isfinite(value) for value in (low, mid, high)):
-        raise FitError("a trim threshold is not a number")
-    if not low < mid < high:
-        raise FitError(f"trim thresholds {low:.3f}, {mid:.3f}, {high:.3f} mV do not rise with the code")
-    return {"step_mv": (high - low) / 2.0, "offset_mv": -mid}
+TRIM_NAMES = [trim_name(code, half) for code, half in TRIM_POINTS]
 
 
-def search_code(offset_mv, step_mv):
+def code_bits(code):
+    if not 0 <= code < 2 ** BITS:
+        raise FitError(f"trim code {code} is outside 0 to {2 ** BITS - 1}")
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def threshold_mv(code, offset_mv, weights_mv, half_mv, half=False):
+    """A - B at which a strobe flips: -offset + sum of (b_i - m_i) w_i + HALF w_h, m the mid-scale code.
+
+    The same equation as threshold_mv in model/cesint_model.sv.
+    """
+    if len(weights_mv) != BITS:
+        raise FitError(f"{len(weights_mv)} trim weights, not {BITS}")
+    shift = sum((bit - mid) * weight for bit, mid, weight in zip(code_bits(code), code_bits(MID_CODE), weights_mv))
+    return -offset_mv + shift + (half_mv if half else 0.0)
+
+
+def weight_fit(figures, points=TRIM_POINTS):
+    """Offset, the six bit weights and HALF's weight from decision thresholds, by least squares.
+
+    Each threshold is a row of threshold_mv's equation. Nothing assumes the
+    weights binary, rising or positive, but the codes must separate every
+    bit and HALF, so the system has full rank.
+    """
+    rows, values = [], []
+    for code, half in points:
+        name = trim_name(code, half)
+        if name not in figures:
+            raise FitError(f"no {name}")
+        value = float(figures[name])
+        if not math.isfinite(value):
+            raise FitError(f"{name} is {value}")
+        rows.append([1.0] + [bit - mid for bit, mid in zip(code_bits(code), code_bits(MID_CODE))]
+                    + [1.0 if half else 0.0])
+        values.append(value)
+    matrix = np.array(rows)
+    if np.linalg.matrix_rank(matrix) < BITS + 2:
+        raise FitError(f"thresholds at {', '.join(trim_name(c, h) for c, h in points)} do not separate every bit")
+    solution, _, _, _ = np.linalg.lstsq(matrix, np.array(values), rcond=None)
+    return {"offset_mv": -float(solution[0]), "weights_mv": [float(w) for w in solution[1:BITS + 1]],
+            "half_mv": float(solution[BITS + 1])}
+
+
+def search_code(offset_mv, weights_mv, half_mv):
     """Code that the noiseless search ends at with A = B, HALF high in its strobes"""
     code = 0
-    for bit in range(5, -1, -1):
+    for bit in range(BITS - 1, -1, -1):
         trial = code | (1 << bit)
-        if threshold_mv(trial, step_mv, offset_mv, half=True) < 0.0:
+        if threshold_mv(trial, offset_mv, weights_mv, half_mv, half=True) < 0.0:
             code = trial
     return code
+
+
+def search_residual_mv(offset_mv, weights_mv, half_mv):
+    """Code of the noiseless search and the offset that it leaves at the sampled difference, HALF low"""
+    code = search_code(offset_mv, weights_mv, half_mv)
+    return code, -threshold_mv(code, offset_mv, weights_mv, half_mv)
 
 
 # records

@@ -36,50 +36,106 @@ def test_log_without_a_figure_fails(name):
 
 # trim
 
-TRIM = ["thr_c31_mv", "thr_c32_mv", "thr_c33_mv"]
+BINARY = [1.1 * 2 ** bit for bit in range(6)]
 
 
-def test_trim_step_and_offset_of_known_thresholds():
-    fit = model_fit.trim_fit(model_fit.read_figures(case("log_trim.txt"), TRIM))
-    assert fit["step_mv"] == pytest.approx(1.1, abs=1e-9)
-    assert fit["offset_mv"] == pytest.approx(2.0, abs=1e-9)
+def weights(name):
+    return model_fit.weight_fit(model_fit.read_figures(case(name), model_fit.TRIM_NAMES))
 
 
-def test_trim_thresholds_falling_with_the_code_fail():
+def test_binary_weights_offset_and_half_of_known_thresholds():
+    fit = weights("log_trim.txt")
+    assert fit["weights_mv"] == pytest.approx(BINARY, abs=1e-6)
+    assert fit["offset_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert fit["half_mv"] == pytest.approx(-0.55, abs=1e-6)
+
+
+def test_planted_fault_gives_bit_4_the_weight_of_bit_5():
+    fit = weights("log_trim_swapped.txt")
+    assert fit["weights_mv"] == pytest.approx([1.0, 2.0, 4.0, 8.0, 32.0, 16.0], abs=1e-6)
+    assert fit["offset_mv"] == pytest.approx(15.5, abs=1e-6)
+
+
+def test_weight_of_zero():
+    fit = weights("log_trim_zero.txt")
+    assert fit["weights_mv"] == pytest.approx([1.0, 2.0, 0.0, 8.0, 16.0, 32.0], abs=1e-6)
+    assert fit["offset_mv"] == pytest.approx(-1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, expected", [("log_trim_bit1_above_bit2.txt", [1.0, 4.4, 2.2, 8.0, 16.0, 32.0]),
+                                            ("log_trim_bit2_above_bit1.txt", [1.0, 2.2, 4.4, 8.0, 16.0, 32.0])])
+def test_unequal_weights_keep_their_order(name, expected):
+    assert weights(name)["weights_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_falling_thresholds_give_negative_weights():
+    fit = weights("log_trim_falling.txt")
+    assert fit["weights_mv"] == pytest.approx([-w for w in BINARY], abs=1e-6)
+    assert fit["half_mv"] == pytest.approx(0.55, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["log_trim_missing.txt", "log_trim_no_half.txt", "log_trim_text.txt",
+                                  "log_trim_nan.txt", "no_such_log.txt"])
+def test_trim_log_without_a_threshold_fails(name):
     with pytest.raises(FitError):
-        model_fit.trim_fit(model_fit.read_figures(case("log_trim_falling.txt"), TRIM))
+        weights(name)
 
 
-@pytest.mark.parametrize("figures", [{"thr_c31_mv": -3.1, "thr_c33_mv": -0.9},
-                                     {"thr_c31_mv": -3.1, "thr_c32_mv": float("nan"), "thr_c33_mv": -0.9}])
-def test_trim_fit_without_a_threshold_fails(figures):
+def test_weight_fit_of_a_threshold_that_is_not_a_number_fails():
+    figures = model_fit.read_figures(case("log_trim.txt"), model_fit.TRIM_NAMES)
+    figures["thr_c36_mv"] = float("nan")
     with pytest.raises(FitError):
-        model_fit.trim_fit(figures)
+        model_fit.weight_fit(figures)
 
 
-def test_trim_log_without_a_threshold_fails():
+def test_codes_that_leave_a_bit_out_fail():
+    figures = model_fit.read_figures(case("log_trim.txt"), model_fit.TRIM_NAMES)
+    points = [point for point in model_fit.TRIM_POINTS if point != (40, False)] + [(33, False)]
     with pytest.raises(FitError):
-        model_fit.read_figures(case("log_trim_missing.txt"), TRIM)
+        model_fit.weight_fit(figures, points)
 
 
 def test_threshold_at_mid_scale_and_with_half():
-    assert model_fit.threshold_mv(32, 1.1, 2.0) == pytest.approx(-2.0)
-    assert model_fit.threshold_mv(35, 1.1, 2.0) == pytest.approx(1.3)
-    assert model_fit.threshold_mv(32, 1.1, 2.0, half=True) == pytest.approx(-2.55)
+    assert model_fit.threshold_mv(32, 2.0, BINARY, -0.55) == pytest.approx(-2.0)
+    assert model_fit.threshold_mv(35, 2.0, BINARY, -0.55) == pytest.approx(1.3)
+    assert model_fit.threshold_mv(31, 2.0, BINARY, -0.55) == pytest.approx(-3.1)
+    assert model_fit.threshold_mv(32, 2.0, BINARY, -0.55, half=True) == pytest.approx(-2.55)
+
+
+def test_threshold_with_swapped_weights():
+    swapped = [1.0, 2.0, 4.0, 8.0, 32.0, 16.0]
+    assert model_fit.threshold_mv(48, 0.0, swapped, -0.5) == pytest.approx(32.0)
+    assert model_fit.threshold_mv(16, 0.0, swapped, -0.5) == pytest.approx(16.0)
+    assert model_fit.threshold_mv(0, 0.0, swapped, -0.5) == pytest.approx(-16.0)
+
+
+UNIT = [2.0 ** bit for bit in range(6)]
 
 
 @pytest.mark.parametrize("offset, code", [(1.4, 33), (1.6, 34), (-1.4, 31), (-1.6, 30), (0.0, 32),
                                           (0.4, 32), (-0.4, 32), (40.0, 63), (-40.0, 0)])
 def test_search_rounds_with_half(offset, code):
-    assert model_fit.search_code(offset, 1.0) == code
+    assert model_fit.search_code(offset, UNIT, -0.5) == code
 
 
 def test_search_residual_within_half_a_step_of_either_sign():
-    residuals = [offset - (model_fit.search_code(offset, 1.1) - 32) * 1.1
-                 for offset in [0.05 * k - 20.0 for k in range(801)]]
+    steps = [1.1 * w for w in UNIT]
+    residuals = [model_fit.search_residual_mv(offset, steps, -0.55)[1] for offset in [0.05 * k - 20.0 for k in range(801)]]
     assert max(residuals) <= 0.55 + 1e-9
     assert min(residuals) >= -0.55 - 1e-9
     assert max(residuals) > 0.5 and min(residuals) < -0.5
+
+
+def test_search_without_half_truncates():
+    code, residual = model_fit.search_residual_mv(0.6, UNIT, 0.0)
+    assert (code, residual) == (32, pytest.approx(0.6))
+
+
+@pytest.mark.parametrize("offset, code, residual", [(20.0, 47, 5.0), (5.0, 37, 0.0), (-5.0, 11, 0.0)])
+def test_search_with_swapped_weights(offset, code, residual):
+    swapped = [1.0, 2.0, 4.0, 8.0, 32.0, 16.0]
+    assert model_fit.search_residual_mv(offset, swapped, -0.5) == (code, pytest.approx(residual, abs=1e-9))
+    assert model_fit.search_residual_mv(offset, UNIT, -0.5)[1] == pytest.approx(0.0, abs=1e-9)
 
 
 # follower

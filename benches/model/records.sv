@@ -14,7 +14,13 @@ module records #(
   parameter real I_SINK_UA    = 4.88,
   parameter real C_COL_PF     = 1.043,
   parameter real OFFSET_MV    = 0.0,
-  parameter real STEP_MV      = 1.099,
+  parameter real W0_MV        = 1.099,
+  parameter real W1_MV        = 2.198,
+  parameter real W2_MV        = 4.396,
+  parameter real W3_MV        = 8.792,
+  parameter real W4_MV        = 17.584,
+  parameter real W5_MV        = 35.168,
+  parameter real W_HALF_MV    = -0.5495,
   parameter real SIGMA_KTC_MV = 0.201,
   parameter real SIGMA_CMP_MV = 0.299,
   parameter integer SEED      = 1,
@@ -47,7 +53,9 @@ module records #(
   cesint_model #(
     .C_NODE_PF(C_NODE_PF), .C_SP_PF(C_SP_PF), .VSP_V(VSP_V), .V_RESET_V(V_RESET_V),
     .GAIN(GAIN), .COL_RESET_V(COL_RESET_V), .COL_MIN_V(COL_MIN_V), .TAU_NS(TAU_NS),
-    .I_SINK_UA(I_SINK_UA), .C_COL_PF(C_COL_PF), .OFFSET_MV(OFFSET_MV), .STEP_MV(STEP_MV),
+    .I_SINK_UA(I_SINK_UA), .C_COL_PF(C_COL_PF), .OFFSET_MV(OFFSET_MV),
+    .W0_MV(W0_MV), .W1_MV(W1_MV), .W2_MV(W2_MV), .W3_MV(W3_MV), .W4_MV(W4_MV), .W5_MV(W5_MV),
+    .W_HALF_MV(W_HALF_MV),
     .SIGMA_KTC_MV(SIGMA_KTC_MV), .SIGMA_CMP_MV(SIGMA_CMP_MV), .SEED(SEED)
   ) model (
     .rst, .sel, .cond, .s1, .s2, .inj, .cmp, .clr, .ben, .half, .trim, .iph_ua, .dec
@@ -129,8 +137,7 @@ module records #(
       @(posedge clk);
       model.offset_mv = raw_mv;
       wake(ready_us);
-      $fdisplay(out, "%0d,%.5f,%0d,%.5f,%.5f", run, raw_mv, trim,
-                raw_mv - (trim - 32.0) * STEP_MV, ready_us);
+      $fdisplay(out, "%0d,%.5f,%0d,%.5f,%.5f", run, raw_mv, trim, -model.threshold_mv(trim, 1'b0), ready_us);
     end
   endtask
 

@@ -41,22 +41,36 @@ c_sp_pf = nan
 slew_v_per_us = inf
 """)
 
-# trim thresholds at codes 31 to 33: step 1.1 mV, offset 2.0 mV
-write("log_trim.txt", """Circuit: cesint model: comparator threshold about mid-scale
-vcm_v = 0.8
-thr_c31_mv = -3.1
-thr_c32_mv = -2.0
-thr_c33_mv = -0.9
-""")
-write("log_trim_falling.txt", """vcm_v = 0.8
-thr_c31_mv = -0.9
-thr_c32_mv = -2.0
-thr_c33_mv = -3.1
-""")
-write("log_trim_missing.txt", """vcm_v = 0.8
-thr_c31_mv = -3.1
-thr_c33_mv = -0.9
-""")
+# trim thresholds: mid-scale, each code one bit away from it, and HALF at 32
+TRIM_POINTS = [(32, 0), (33, 0), (34, 0), (36, 0), (40, 0), (48, 0), (31, 0), (32, 1)]
+
+
+def trim_log(name, offset, weights, half, drop=None, garble=None):
+    """Thresholds -offset + sum of (b_i - m_i) w_i + HALF w_h, m = 32, as the trim deck echoes them;
+    drop leaves one out and garble gives one as text"""
+    lines = ["Circuit: cesint model: trim weights\n", "vcm_v = 0.8\n"]
+    for code, high in TRIM_POINTS:
+        label = f"thr_c{code}_half_mv" if high else f"thr_c{code}_mv"
+        value = -offset + high * half + sum((((code >> bit) & 1) - (1 if bit == 5 else 0)) * weight
+                                            for bit, weight in enumerate(weights))
+        if label == drop:
+            continue
+        lines.append(f"{label} = {garble}\n" if garble and label == "thr_c40_mv" else f"{label} = {value:.9g}\n")
+    write(name, "".join(lines))
+
+
+BINARY = [1.1 * 2 ** bit for bit in range(6)]
+trim_log("log_trim.txt", 2.0, BINARY, -0.55)
+# the planted fault: bit 5's second cell on bit 4's gate line, 32 units on bit 4 and 16 on bit 5
+trim_log("log_trim_swapped.txt", 15.5, [1.0, 2.0, 4.0, 8.0, 32.0, 16.0], -0.5)
+trim_log("log_trim_zero.txt", -1.0, [1.0, 2.0, 0.0, 8.0, 16.0, 32.0], -0.5)
+trim_log("log_trim_bit1_above_bit2.txt", 0.0, [1.0, 4.4, 2.2, 8.0, 16.0, 32.0], -0.5)
+trim_log("log_trim_bit2_above_bit1.txt", 0.0, [1.0, 2.2, 4.4, 8.0, 16.0, 32.0], -0.5)
+trim_log("log_trim_falling.txt", 2.0, [-w for w in BINARY], 0.55)
+trim_log("log_trim_missing.txt", 2.0, BINARY, -0.55, drop="thr_c48_mv")
+trim_log("log_trim_no_half.txt", 2.0, BINARY, -0.55, drop="thr_c32_half_mv")
+trim_log("log_trim_text.txt", 2.0, BINARY, -0.55, garble="8.8 mV")
+trim_log("log_trim_nan.txt", 2.0, BINARY, -0.55, garble="nan")
 
 # follower sweeps: PD and COL, as wrdata writes them
 rows = []
