@@ -140,10 +140,8 @@ def weights_of(params):
     return [params[f"W{bit}_MV"] for bit in range(model_fit.BITS)]
 
 
-def mean_step_mv(params):
-    """Threshold's move per code from code 0 to 63, the step that sizes the probability sweep"""
-    return (model_fit.threshold_mv(63, params["OFFSET_MV"], weights_of(params), params["W_HALF_MV"])
-            - model_fit.threshold_mv(0, params["OFFSET_MV"], weights_of(params), params["W_HALF_MV"])) / 63.0
+def step_mv(params, low=31, high=33):
+    return model_fit.step_mv(params["OFFSET_MV"], weights_of(params), params["W_HALF_MV"], low, high)
 
 
 # model records
@@ -154,7 +152,8 @@ def run_records(workdir, params, seed):
     setpoint = 1e3 * params["C_SP_PF"] * params["VSP_V"] / WINDOW_NS
     mv_per_ua = params["GAIN"] * WINDOW_NS / params["C_NODE_PF"]
     sigma_mv = math.sqrt(params["SIGMA_KTC_MV"] ** 2 + params["SIGMA_CMP_MV"] ** 2)
-    half = (2.0 * abs(mean_step_mv(params)) + 5.0 * sigma_mv) / mv_per_ua
+    # sweep sized by the step over the whole array, which a slip in a bit cannot cancel
+    half = (2.0 * abs(step_mv(params, 0, 63)) + 5.0 * sigma_mv) / mv_per_ua
     sweep = dict(params, SEED=seed,
                  SWEEP_FROM_UA=setpoint - half, SWEEP_STEP_UA=2.0 * half / (SWEEP_POINTS - 1),
                  SWEEP_POINTS=SWEEP_POINTS, SWEEP_FRAMES=SWEEP_FRAMES,
@@ -233,7 +232,7 @@ def main():
     # figures
     block = {
         "gain": params["GAIN"], "i_sink_ua": params["I_SINK_UA"], "sigma_cmp_mv": params["SIGMA_CMP_MV"],
-        "sigma_ktc_mv": params["SIGMA_KTC_MV"], "step_mv": mean_step_mv(params), "offset_mv": params["OFFSET_MV"],
+        "sigma_ktc_mv": params["SIGMA_KTC_MV"], "step_mv": step_mv(params), "offset_mv": params["OFFSET_MV"],
         **{f"w{bit}_mv": weight for bit, weight in enumerate(weights_of(params))}, "w_half_mv": params["W_HALF_MV"],
         "search_code": search[0], "search_residual_mv": search[1],
         "c_sp_pf": params["C_SP_PF"], "c_node_pf": params["C_NODE_PF"], "reset_v": params["V_RESET_V"],

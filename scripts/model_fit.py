@@ -128,6 +128,12 @@ def threshold_mv(code, offset_mv, weights_mv, half_mv, half=False):
     return -offset_mv + shift + (half_mv if half else 0.0)
 
 
+def step_mv(offset_mv, weights_mv, half_mv, low=31, high=33):
+    """Threshold's move per code from code low to code high, HALF low"""
+    return (threshold_mv(high, offset_mv, weights_mv, half_mv)
+            - threshold_mv(low, offset_mv, weights_mv, half_mv)) / (high - low)
+
+
 def weight_fit(figures, points=TRIM_POINTS):
     """Offset, the six bit weights and HALF's weight from decision thresholds, by least squares.
 

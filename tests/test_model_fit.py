@@ -109,6 +109,14 @@ def test_threshold_with_swapped_weights():
     assert model_fit.threshold_mv(0, 0.0, swapped, -0.5) == pytest.approx(-16.0)
 
 
+def test_step_about_mid_scale_and_over_the_array():
+    swapped = [1.0, 2.0, 4.0, 8.0, 32.0, 16.0]
+    assert model_fit.step_mv(2.0, BINARY, -0.55) == pytest.approx(1.1)
+    assert model_fit.step_mv(2.0, BINARY, -0.55, 0, 63) == pytest.approx(1.1)
+    assert model_fit.step_mv(0.0, swapped, -0.5) == pytest.approx(-15.0)
+    assert model_fit.step_mv(0.0, swapped, -0.5, 0, 63) == pytest.approx(1.0)
+
+
 UNIT = [2.0 ** bit for bit in range(6)]
 
 
