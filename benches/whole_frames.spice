@@ -43,16 +43,16 @@ cvsp vsp 0 1n
 xbias vddb ibias 0 bias_mirror
 
 * photodiode
-* Current in uA: two frames at ihi and two at ilo, then five frames that
+* Current in uA: two frames at ihi and two at ilo, then seven frames that
 * bisect the trip about the centre that those frames set, from +/-4 mV at the
-* sampled difference down to 0.25 mV, then a dark frame, a 50 uA frame and an
+* sampled difference down to 0.06 mV, then a dark frame, a 50 uA frame and an
 * ilo frame right after it. The light comes on at 50 ns, once the logic
 * wrapper has left its power-on state; lit from t = 0, PD starts forward
 * biased and d_cosim stalls the transient.
 xpd pd 0 photodiode cpd={cpd}
 vabs iabs 0 pwl(0 0 50n 0 51n 2 1000n 2 1001n 0 {tf(8)} 0 {tf(8)+1n} {ihi} {tf(10)} {ihi} {tf(10)+1n} {ilo}
-+ {tf(12)} {ilo} {tf(12)+1n} 0 {tf(18)} 0 {tf(18)+1n} 50 {tf(19)} 50 {tf(19)+1n} {ilo} {tf(20)} {ilo} {tf(20)+1n} 0)
-vmask mask 0 pwl(0 0 {tf(12)} 0 {tf(12)+1n} 1 {tf(17)} 1 {tf(17)+1n} 0)
++ {tf(12)} {ilo} {tf(12)+1n} 0 {tf(20)} 0 {tf(20)+1n} 50 {tf(21)} 50 {tf(21)+1n} {ilo} {tf(22)} {ilo} {tf(22)+1n} 0)
+vmask mask 0 pwl(0 0 {tf(12)} 0 {tf(12)+1n} 1 {tf(19)} 1 {tf(19)+1n} 0)
 vcen cen 0 dc 2.0
 vstep step 0 dc 0.00625
 vlev lev 0 dc 0
@@ -102,7 +102,7 @@ save v(en) v(ready) v(above) v(dec) v(xdut.rst) v(xdut.s1) v(xdut.s2) v(xdut.xco
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vqlo) i(vqmid) i(vqhi) v(vsp) v(xdut.xcore.xsp_bp)
 let half = vdd/2
 let tcentre = tstart + 11*frame + 300e-9
-let tend = tstart + 20*frame + 60e-9
+let tend = tstart + 22*frame + 60e-9
 
 * decisions, centre and step of the search
 stop when time = $&tcentre
@@ -128,13 +128,13 @@ echo "search_step_ua = $&stepua"
 alter vcen dc = $&centre
 alter vstep dc = $&stepua
 
-* bisection of the trip, frames 12 to 16, in steps of 0.5 mV: DEC is read
+* bisection of the trip, frames 12 to 18, from steps of 0.5 mV: DEC is read
 * 345 ns into a frame, before the light changes for the next one
 let lo = -8
 let hi = 8
-let levs = vector(5)
+let levs = vector(7)
 let j = 0
-while j < 5
+while j < 7
   let lv = (lo + hi)/2
   let levs[j] = lv
   alter vlev dc = $&lv
@@ -254,7 +254,7 @@ let qhi = -(qbhi - qahi)*1e12
 
 * BP against VSP at B's hold, last search frame
 * the extracted core names the set point's BP xsp_bp
-let tbp = tstart + 16*frame + 274e-9
+let tbp = tstart + 18*frame + 274e-9
 meas tran vspb find v(vsp) at=$&tbp
 meas tran bpb find v(xdut.xcore.xsp_bp) at=$&tbp
 let bpdrop = (vspb - bpb)*1e3
@@ -300,7 +300,7 @@ if window > 0
 end
 echo "frame kind iph_ua delta_v above" >> frames.txt
 let k = 0
-while k < 20
+while k < 22
   let tp = tstart + k*frame + 290e-9
   let tq = tstart + (k+1)*frame + 30e-9
   meas tran apost find v(xdut.xcore.a) at=$&tp
@@ -318,20 +318,20 @@ while k < 20
     set kind = decide_lo
   end
   if k > 11
-    if k < 17
+    if k < 19
       let iph = centre + levs[k - 12]*stepua
       set kind = search
     end
   end
-  if k > 16
+  if k > 18
     let iph = 0
     set kind = dark
   end
-  if k > 17
+  if k > 19
     let iph = 50
     set kind = overload
   end
-  if k > 18
+  if k > 20
     let iph = ilo
     set kind = recover_lo
   end
