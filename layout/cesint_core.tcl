@@ -821,6 +821,9 @@ set ::series 2
 # in a one-unit cell against 0.4 fF a unit in the 16-unit cells, in the
 # C-only extraction of commit 9775f6b)
 set ::units {0 1.31 1 1.22 2 1.15 3 1.13 h 1.31}
+
+# fixed capacitor on each integration node, as in xschem/trim_array.py
+set ::fixed 3.0
 set ::chain {x}
 for {set k 1} {$k < $::series} {incr k} {lappend ::chain z$k}
 set ::mim_px [expr {$::unit + 3.06}]
@@ -985,6 +988,26 @@ proc trim_array {tag s node} {
         lappend ::trim($tag,vss) $xv
         set xin [expr {$far - $s * 1.6}]
     }
+
+    # fixed capacitor above the outer column: top plate up to a bar on
+    # the column's X line, bottom plate down to one on its VSS line
+    set ::unit $::fixed
+    set ::mim_py [expr {$::fixed + 1.6}]
+    set yf [expr {$top + $::fixed / 2 + 2.6}]
+    set xf [lindex [bank $tag.CF [expr {$xv - $s * ($::fixed + 4.0)}] $yf 1 1] 0]
+    set h [expr {$::mim_py / 2}]
+    set ytop [expr {$yf + $h + 0.55}]
+    set ybot [expr {$yf - $h - 0.55}]
+    vwire m4 $xf [expr {$yf - $h}] [expr {$yf + $h + 0.8}] 0.52
+    vwire m4 [expr {$xf + [strip]}] [expr {$yf - $h - 0.8}] [expr {$yf + $h}] 0.52
+    set x1 [expr {$xf - 0.26}]
+    set x2 [expr {$xf + [strip] + 0.26}]
+    rect m4 [expr {min($x1, $xx)}] [expr {$ytop - 0.25}] [expr {max($x2, $xx)}] [expr {$ytop + 0.25}]
+    rect m4 [expr {min($x1, $xv)}] [expr {$ybot - 0.25}] [expr {max($x2, $xv)}] [expr {$ybot + 0.25}]
+    via3 $xx $ytop
+    via3 $xv $ybot
+    vwire m3 $xx $top $ytop 0.4
+    vwire m3 $xv $top $ybot 0.4
 
     # X on the comparator's bus
     set xbus [lindex $::trim($tag,x) 0]

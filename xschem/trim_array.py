@@ -6,6 +6,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "xschem/trim_array.sch"
 BITS = 6
 SERIES = 2
 UNIT_UM = 1.12
+FIXED_UM = 3.0
 
 KIT = "sky130_fd_pr/"
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'
@@ -58,6 +59,17 @@ CHAINS = [("%d" % bit, 2 ** bit, "Q%d" % bit) for bit in range(BITS - 1)] + \
 # cells of one or two units carry the fixed wiring of their bars, vias and
 # switch on Y over fewer units, so their MIMs are larger (extracted core)
 UNIT_OF = {"0": 1.31, "1": 1.22, "2": 1.15, "3": 1.13, "h": 1.31}
+
+# fixed MIM from X to VSS: the same on both nodes, it adds to every
+# node's total and so scales every bit's weight alike
+def fixed(x):
+    wire(x - 400, -300, x, -300, "X")
+    wire(x, -300, x, -260, "X")
+    mim("CF", x, -230, 1, FIXED_UM)
+    wire(x, -200, x, -170, "VSS")
+    label(x, -170, "VSS", True)
+    text(x + 10, -360, "fixed, %g um" % FIXED_UM, 0.25)
+
 
 # title and notes
 text(-600, -900, "trim_array: 6-bit binary-weighted capacitive trim on one integration node", 0.5)
@@ -112,6 +124,8 @@ for column, (tag, copies, gate) in enumerate(CHAINS):
     wire(x, top, x, y_switch - 30, chain[-1])
     wire(x, y_switch - 30, x + 20, y_switch - 30, chain[-1])
     fet("MS%s" % tag, "nfet_01v8_lvt", x, y_switch, None, gate, "VSS", "VSS", 0.42, 0.35, copies)
+
+fixed(400 * len(CHAINS))
 
 # bit drivers, wider for the larger bits so that the gates hold during evaluation
 for bit in range(BITS):

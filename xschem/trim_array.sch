@@ -382,6 +382,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2820 40 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2780 10 0 0 {name=l48 sig_type=std_logic lab=H}
 C {devices/lab_pin.sym} 2820 10 0 1 {name=l49 sig_type=std_logic lab=VSS}
+N 2800 -300 3200 -300 {lab=X}
+N 3200 -300 3200 -260 {lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -230 0 0 {name=CF model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+N 3200 -200 3200 -170 {lab=VSS}
+C {devices/lab_pin.sym} 3200 -170 0 1 {name=l50 sig_type=std_logic lab=VSS}
+T {fixed, 3 um} 3210 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 210 0 0 {name=MPI0
 W=0.84
 L=0.15
@@ -396,9 +402,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 180 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 210 0 0 {name=l51 sig_type=std_logic lab=D0}
-C {devices/lab_pin.sym} 20 210 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 180 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 210 0 0 {name=l52 sig_type=std_logic lab=D0}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 310 0 0 {name=MNI0
 W=0.42
 L=0.15
@@ -413,12 +419,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 340 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 310 0 0 {name=l54 sig_type=std_logic lab=D0}
-C {devices/lab_pin.sym} 20 310 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 340 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 310 0 0 {name=l55 sig_type=std_logic lab=D0}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l56 sig_type=std_logic lab=VSS}
 N 20 240 20 260 {lab=Q0}
 N 20 260 20 280 {lab=Q0}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l56 sig_type=std_logic lab=Q0}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l57 sig_type=std_logic lab=Q0}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 210 0 0 {name=MPI1
 W=0.84
 L=0.15
@@ -433,9 +439,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 180 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 210 0 0 {name=l58 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 420 210 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 180 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 210 0 0 {name=l59 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 420 210 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 310 0 0 {name=MNI1
 W=0.42
 L=0.15
@@ -450,12 +456,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 340 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 310 0 0 {name=l61 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 420 310 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 340 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 310 0 0 {name=l62 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 420 310 0 1 {name=l63 sig_type=std_logic lab=VSS}
 N 420 240 420 260 {lab=Q1}
 N 420 260 420 280 {lab=Q1}
-C {devices/lab_pin.sym} 420 260 0 1 {name=l63 sig_type=std_logic lab=Q1}
+C {devices/lab_pin.sym} 420 260 0 1 {name=l64 sig_type=std_logic lab=Q1}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 210 0 0 {name=MPI2
 W=1.68
 L=0.15
@@ -470,9 +476,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 180 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 210 0 0 {name=l65 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 820 210 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 180 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 210 0 0 {name=l66 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 820 210 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 310 0 0 {name=MNI2
 W=0.84
 L=0.15
@@ -487,12 +493,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 340 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 310 0 0 {name=l68 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 820 310 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 340 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 310 0 0 {name=l69 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 820 310 0 1 {name=l70 sig_type=std_logic lab=VSS}
 N 820 240 820 260 {lab=Q2}
 N 820 260 820 280 {lab=Q2}
-C {devices/lab_pin.sym} 820 260 0 1 {name=l70 sig_type=std_logic lab=Q2}
+C {devices/lab_pin.sym} 820 260 0 1 {name=l71 sig_type=std_logic lab=Q2}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 210 0 0 {name=MPI3
 W=3.36
 L=0.15
@@ -507,9 +513,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 180 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 210 0 0 {name=l72 sig_type=std_logic lab=D3}
-C {devices/lab_pin.sym} 1220 210 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 180 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 210 0 0 {name=l73 sig_type=std_logic lab=D3}
+C {devices/lab_pin.sym} 1220 210 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 310 0 0 {name=MNI3
 W=1.68
 L=0.15
@@ -524,12 +530,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 340 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 310 0 0 {name=l75 sig_type=std_logic lab=D3}
-C {devices/lab_pin.sym} 1220 310 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 340 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 310 0 0 {name=l76 sig_type=std_logic lab=D3}
+C {devices/lab_pin.sym} 1220 310 0 1 {name=l77 sig_type=std_logic lab=VSS}
 N 1220 240 1220 260 {lab=Q3}
 N 1220 260 1220 280 {lab=Q3}
-C {devices/lab_pin.sym} 1220 260 0 1 {name=l77 sig_type=std_logic lab=Q3}
+C {devices/lab_pin.sym} 1220 260 0 1 {name=l78 sig_type=std_logic lab=Q3}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 210 0 0 {name=MPI4
 W=6.72
 L=0.15
@@ -544,9 +550,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 180 0 1 {name=l78 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 210 0 0 {name=l79 sig_type=std_logic lab=D4}
-C {devices/lab_pin.sym} 1620 210 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 180 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 210 0 0 {name=l80 sig_type=std_logic lab=D4}
+C {devices/lab_pin.sym} 1620 210 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 310 0 0 {name=MNI4
 W=3.36
 L=0.15
@@ -561,12 +567,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 340 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 310 0 0 {name=l82 sig_type=std_logic lab=D4}
-C {devices/lab_pin.sym} 1620 310 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 340 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 310 0 0 {name=l83 sig_type=std_logic lab=D4}
+C {devices/lab_pin.sym} 1620 310 0 1 {name=l84 sig_type=std_logic lab=VSS}
 N 1620 240 1620 260 {lab=Q4}
 N 1620 260 1620 280 {lab=Q4}
-C {devices/lab_pin.sym} 1620 260 0 1 {name=l84 sig_type=std_logic lab=Q4}
+C {devices/lab_pin.sym} 1620 260 0 1 {name=l85 sig_type=std_logic lab=Q4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 210 0 0 {name=MPI5
 W=13.44
 L=0.15
@@ -581,9 +587,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 180 0 1 {name=l85 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 210 0 0 {name=l86 sig_type=std_logic lab=D5}
-C {devices/lab_pin.sym} 2020 210 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 180 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 210 0 0 {name=l87 sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 2020 210 0 1 {name=l88 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 310 0 0 {name=MNI5
 W=6.72
 L=0.15
@@ -598,10 +604,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 340 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1980 310 0 0 {name=l89 sig_type=std_logic lab=D5}
-C {devices/lab_pin.sym} 2020 310 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 340 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1980 310 0 0 {name=l90 sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 2020 310 0 1 {name=l91 sig_type=std_logic lab=VSS}
 N 2020 240 2020 260 {lab=Q5}
 N 2020 260 2020 280 {lab=Q5}
-C {devices/lab_pin.sym} 2020 260 0 1 {name=l91 sig_type=std_logic lab=Q5}
+C {devices/lab_pin.sym} 2020 260 0 1 {name=l92 sig_type=std_logic lab=Q5}
 T {Bit drivers: hvt pfets keep the leakage low at fast.} 0 620 0 0 0.2 0.2 {}
