@@ -73,6 +73,11 @@ xdut vdd 0 pd ibias vsp rst clr sel cond condb ben benb s1 s1b s2 s2b inj injb h
 + half cmp cmpb trim0 trim1 trim2 trim3 trim4 trim5 dec cesint_core
 cdec dec 0 10f
 
+* At the default reltol of 1e-3 a bisected threshold moved by up to 0.1 mV
+* with the path that reached it, as much as HALF's margin; 1e-4 holds a
+* repeated code within 0.02 mV and doubles the run time.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save v(dec) v(xdut.a) v(xdut.b)

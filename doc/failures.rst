@@ -323,6 +323,23 @@ Trim bench read stale frames
    now keeps one ``stop when time >`` at a time and prints no figures if a
    frame ran past its stop.
 
+Trim step high at slow
+   The whole array's step read 1.05 to 1.09 mV a code at slow, whose MIMs
+   run high. A unit's weight is the difference between its on and off
+   states, and the off state is held down by the fixed wiring on Y, so the
+   weight rises faster than the MIM while the node's total rises slower.
+   Every MIM 3.6% smaller shrank the total with the units and read
+   1.127 mV. A fixed MIM from each integration node to VSS adds the same
+   capacitance to both totals and scales every bit alike.
+
+HALF's shift read low at fast
+   core_trim read HALF's shift as 0.386 step at fast. At the default reltol
+   of 1e-3 a bisected threshold moved by up to 0.1 mV with the path of
+   decisions that reached it, and the same code read 0.2 mV apart in one
+   run. At reltol 1e-4 repeated codes agree within 0.02 mV, and the half
+   unit moves the threshold by 0.496 to 0.50 of bit 0's step at the three
+   corners, so the unit was never short. The deck now runs at reltol 1e-4.
+
 Model step taken from the schematic
    Once the trim cells were sized for the wiring that only the layout has,
    the schematic's carry went negative and the model read a step of
