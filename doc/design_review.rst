@@ -412,8 +412,11 @@ note. Where revision 2 replaced a fix, the row says so.
        model takes the same rule in place of its (code - 31.5).
      - whole: offset_rounding (project row, signed offset without mismatch);
        offset_calibrated_mismatch and offset_goal_mismatch (signed offsets
-       of both signs); core_trim: trim_half_shift (-0.47 mV, -0.49 step at
-       typical); logic bench (HALF in the frame table); model:
+       of both signs); core_trim: trim_half_shift at reltol 1e-4 (0.548,
+       0.510 and 0.473 step at typical, slow and fast, extracted core, runs
+       of commit 1b6ff6a; the 0.386 step once read at fast came from the
+       default reltol, at which a bisected threshold moved by up to 0.1 mV
+       with its path); logic bench (HALF in the frame table); model:
        model_calibration
    * - 40
      - medium
@@ -452,11 +455,16 @@ note. Where revision 2 replaced a fix, the row says so.
        0.95 mV at ff, 1.62 V, 85 C, so shrinking the unit alone leaves no
        margin at either end.
      - The trim unit is two MIMs in series, each cell's MIM sized from the
-       extraction so that every bit is binary with its wiring. The step's
-       spread over process and temperature still follows the pair's I/gm and
-       the passives, so it is not closed at every crossing (README).
-     - core_trim: trim_step at the corners on the extracted core; make
-       crossings
+       extraction so that every bit is binary with its wiring. A fixed
+       3.5 um MIM from each integration node to VSS scales every bit alike:
+       on the extracted core the step about mid-scale was 1.03 mV at slow
+       without it and is 0.787, 0.819 and 0.749 mV at typical, slow and
+       fast with it, with a range of at least 26 mV (runs of commit
+       1b6ff6a). The step's spread over process and temperature still
+       follows the pair's I/gm and the passives, so it is not closed at
+       every crossing (README).
+     - core_trim: trim_step and trim_step_carry at the corners on the
+       extracted core; make crossings
    * - 44
      - high
      - On the extracted core the step from code 31 to 32 was 2.0 mV at sf,

@@ -89,6 +89,8 @@ text(-600, -678, "carries on Y whatever its size (1.3 fF in a one-unit cell agai
 text(-600, -665, "Units within a chain are MF copies, not separate instances: the kit's MIM scales its mismatch"
      " by 1/sqrt(MF), so each chain draws the spread of its own total,", 0.2)
 text(-600, -640, "and the inner nodes are shared within a chain in the layout too, so LVS sees one chain a cell.", 0.2)
+text(-600, -615, "CF, the same on both nodes, adds to each node's total and scales every bit's weight alike: without"
+     " it the step ran 1.05 to 1.09 mV a code at slow on the extracted core.", 0.2)
 
 # ports
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "X"), ("ipin", "H")] + \
