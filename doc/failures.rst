@@ -329,8 +329,9 @@ Trim step high at slow
    states, and the off state is held down by the fixed wiring on Y, so the
    weight rises faster than the MIM while the node's total rises slower.
    Every MIM 3.6% smaller shrank the total with the units and read
-   1.127 mV. A fixed MIM from each integration node to VSS adds the same
-   capacitance to both totals and scales every bit alike.
+   1.127 mV. A fixed 3 um MIM from each integration node to VSS adds the
+   same capacitance to both totals and scales every bit alike. A 3.5 um
+   one took the step at fast to 0.749 mV, too near 0.7.
 
 HALF's shift read low at fast
    core_trim read HALF's shift as 0.386 step at fast. At the default reltol
@@ -339,6 +340,15 @@ HALF's shift read low at fast
    run. At reltol 1e-4 repeated codes agree within 0.02 mV, and the half
    unit moves the threshold by 0.496 to 0.50 of bit 0's step at the three
    corners, so the unit was never short. The deck now runs at reltol 1e-4.
+
+Signed offset at typical read from its bracket
+   With a fixed capacitor of 3 or 3.5 um the whole bench read +0.459 and
+   +0.457 mV at typical against +/-0.42 mV, at code 33. Its five bisection
+   frames bracket the flip between +0.33 and +0.59 mV and print the middle,
+   while core_trim's thresholds put the offset at +0.33 to +0.41 mV, about
+   half a step from codes 33 and 34 alike. No trim size mends it, since
+   half a step of at least 0.7 mV plus half the bracket exceeds 0.42 mV.
+   It stays on signoff/pending.
 
 Model step taken from the schematic
    Once the trim cells were sized for the wiring that only the layout has,

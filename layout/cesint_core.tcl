@@ -823,7 +823,7 @@ set ::series 2
 set ::units {0 1.31 1 1.22 2 1.15 3 1.13 h 1.31}
 
 # fixed capacitor on each integration node, as in xschem/trim_array.py
-set ::fixed 3.5
+set ::fixed 3.0
 set ::chain {x}
 for {set k 1} {$k < $::series} {incr k} {lappend ::chain z$k}
 set ::mim_px [expr {$::unit + 3.06}]

@@ -6,7 +6,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "xschem/trim_array.sch"
 BITS = 6
 SERIES = 2
 UNIT_UM = 1.12
-FIXED_UM = 3.5
+FIXED_UM = 3.0
 
 KIT = "sky130_fd_pr/"
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'

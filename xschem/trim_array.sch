@@ -385,10 +385,10 @@ C {devices/lab_pin.sym} 2780 10 0 0 {name=l48 sig_type=std_logic lab=H}
 C {devices/lab_pin.sym} 2820 10 0 1 {name=l49 sig_type=std_logic lab=VSS}
 N 2800 -300 3200 -300 {lab=X}
 N 3200 -300 3200 -260 {lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -230 0 0 {name=CF model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -230 0 0 {name=CF model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 N 3200 -200 3200 -170 {lab=VSS}
 C {devices/lab_pin.sym} 3200 -170 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {fixed, 3.5 um} 3210 -360 0 0 0.25 0.25 {}
+T {fixed, 3 um} 3210 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 210 0 0 {name=MPI0
 W=0.84
 L=0.15
