@@ -412,12 +412,13 @@ note. Where revision 2 replaced a fix, the row says so.
        model takes the same rule in place of its (code - 31.5).
      - whole: offset_rounding (project row, signed offset without mismatch);
        offset_calibrated_mismatch and offset_goal_mismatch (signed offsets
-       of both signs); core_trim: trim_half_shift at reltol 1e-4 (0.548,
-       0.510 and 0.473 step at typical, slow and fast, extracted core, runs
-       of commit 1b6ff6a; the 0.386 step once read at fast came from the
-       default reltol, at which a bisected threshold moved by up to 0.1 mV
-       with its path); logic bench (HALF in the frame table); model:
-       model_calibration
+       of both signs); core_trim: trim_half_shift at reltol 1e-4 (0.504,
+       0.515 and 0.433 step at typical, slow and fast, extracted core, runs
+       of commit 875c053; 0.386 at fast before came from the default
+       reltol, at which a bisected threshold moved by up to 0.1 mV with its
+       path, and at fast the threshold with HALF still moves by 0.04 mV
+       with the codes measured before it); logic bench (HALF in the frame
+       table); model: model_calibration
    * - 40
      - medium
      - A trip row within 2% of Csp VSP / T at VSP = 0.3 V allows 0.85 mV at
@@ -456,13 +457,13 @@ note. Where revision 2 replaced a fix, the row says so.
        margin at either end.
      - The trim unit is two MIMs in series, each cell's MIM sized from the
        extraction so that every bit is binary with its wiring. A fixed
-       3.5 um MIM from each integration node to VSS scales every bit alike:
+       3 um MIM from each integration node to VSS scales every bit alike:
        on the extracted core the step about mid-scale was 1.03 mV at slow
-       without it and is 0.787, 0.819 and 0.749 mV at typical, slow and
-       fast with it, with a range of at least 26 mV (runs of commit
-       1b6ff6a). The step's spread over process and temperature still
-       follows the pair's I/gm and the passives, so it is not closed at
-       every crossing (README).
+       without it and is 0.856, 0.885 and 0.816 mV at typical, slow and
+       fast with it, the carry 0.868, 0.844 and 0.855 mV, and the range at
+       least 27 mV (runs of commit 875c053). The step's spread over
+       process and temperature still follows the pair's I/gm and the
+       passives, so it is not closed at every crossing (signoff/pending).
      - core_trim: trim_step and trim_step_carry at the corners on the
        extracted core; make crossings
    * - 44
