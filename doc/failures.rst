@@ -324,28 +324,35 @@ Trim bench read stale frames
    frame ran past its stop.
 
 Trim step high at slow
-   The whole array's step read 1.05 to 1.09 mV a code at slow, whose MIMs
-   run high. A unit's weight is the difference between its on and off
-   states, and the off state is held down by the fixed wiring on Y, so the
-   weight rises faster than the MIM while the node's total rises slower.
-   Every MIM 3.6% smaller shrank the total with the units and read
-   1.127 mV. A fixed 3 um MIM from each integration node to VSS adds the
-   same capacitance to both totals and scales every bit alike. A 3.5 um
-   one took the step at fast to 0.749 mV, too near 0.7.
+   The whole array's step read 1.05 to 1.09 mV a code at slow on the
+   extracted core (CI run of cabe350), whose MIMs run high. A unit's
+   weight is the difference between its on and off states, and the off
+   state is held down by the fixed wiring on Y, so the weight rises
+   faster than the MIM while the node's total rises slower. Every MIM
+   3.6% smaller shrank the total with the units and read 1.127 mV. A
+   fixed 3 um MIM from each integration node to VSS adds the same
+   capacitance to both totals and scales every bit alike. A 3.5 um one
+   took the step at fast to 0.749 mV (run of 1b6ff6a), too near 0.7.
 
 HALF's shift read low at fast
-   core_trim read HALF's shift as 0.386 step at fast. At the default reltol
-   of 1e-3 a bisected threshold moved by up to 0.1 mV with the path of
-   decisions that reached it, and the same code read 0.2 mV apart in one
-   run. At reltol 1e-4 repeated codes agree within 0.02 mV, and the half
-   unit moves the threshold by 0.496 to 0.50 of bit 0's step at the three
-   corners, so the unit was never short. The deck now runs at reltol 1e-4.
+   core_trim read HALF's shift as 0.386 step at fast on the extracted
+   core (CI run of cabe350). At the default reltol of 1e-3 a bisected
+   threshold moved by up to 0.1 mV with the path of decisions that
+   reached it, and the same code read 0.2 mV apart in one run. At reltol
+   1e-4 repeated codes agree within 0.02 mV, and a copy of the deck that
+   measures codes 32 and 33 with and without HALF on the layout of
+   dd62d2f puts the half unit at 0.496 to 0.50 of bit 0's step at the
+   three corners, so the unit was never short. The deck now runs at
+   reltol 1e-4. At fast the threshold with HALF still moves by 0.04 mV
+   with the codes measured before it, and the deck reads 0.433 step there
+   after code 63 (run of 875c053).
 
 Signed offset at typical read from its bracket
    With a fixed capacitor of 3 or 3.5 um the whole bench read +0.459 and
-   +0.457 mV at typical against +/-0.42 mV, at code 33. Its five bisection
-   frames bracket the flip between +0.33 and +0.59 mV and print the middle,
-   while core_trim's thresholds put the offset at +0.33 to +0.41 mV, about
+   +0.457 mV at typical against +/-0.42 mV, at code 33 (runs of dd62d2f
+   and 1b6ff6a, extracted core). Its five bisection frames bracket the
+   flip between +0.33 and +0.59 mV and print the middle, while
+   core_trim's thresholds put the offset at +0.33 to +0.41 mV, about
    half a step from codes 33 and 34 alike. No trim size mends it, since
    half a step of at least 0.7 mV plus half the bracket exceeds 0.42 mV.
    It stays on signoff/pending.

@@ -90,7 +90,7 @@ text(-600, -665, "Units within a chain are MF copies, not separate instances: th
      " by 1/sqrt(MF), so each chain draws the spread of its own total,", 0.2)
 text(-600, -640, "and the inner nodes are shared within a chain in the layout too, so LVS sees one chain a cell.", 0.2)
 text(-600, -615, "CF, the same on both nodes, adds to each node's total and scales every bit's weight alike: without"
-     " it the step ran 1.05 to 1.09 mV a code at slow on the extracted core.", 0.2)
+     " it the step ran 1.05 to 1.09 mV a code at slow on the extracted core (CI run of cabe350).", 0.2)
 
 # ports
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "X"), ("ipin", "H")] + \

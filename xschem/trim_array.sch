@@ -14,7 +14,7 @@ T {Bit 5 is two bit-4 chains and H grounds one more unit, half a code step. Chai
 T {carries on Y whatever its size (1.3 fF in a one-unit cell against 0.4 fF a unit in a 16-unit cell, in the C-only extraction of commit 9775f6b).} -600 -678 0 0 0.2 0.2 {}
 T {Units within a chain are MF copies, not separate instances: the kit's MIM scales its mismatch by 1/sqrt(MF), so each chain draws the spread of its own total,} -600 -665 0 0 0.2 0.2 {}
 T {and the inner nodes are shared within a chain in the layout too, so LVS sees one chain a cell.} -600 -640 0 0 0.2 0.2 {}
-T {CF, the same on both nodes, adds to each node's total and scales every bit's weight alike: without it the step ran 1.05 to 1.09 mV a code at slow on the extracted core.} -600 -615 0 0 0.2 0.2 {}
+T {CF, the same on both nodes, adds to each node's total and scales every bit's weight alike: without it the step ran 1.05 to 1.09 mV a code at slow on the extracted core (CI run of cabe350).} -600 -615 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -560 -530 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -560 -500 0 0 {name=p3 lab=X}
