@@ -347,6 +347,14 @@ HALF's shift read low at fast
    with the codes measured before it, and the deck reads 0.433 step there
    after code 63 (run of 875c053).
 
+Trim range short at ff, 1.62 V, -40 C
+   With the fixed 3 um capacitor the step fell to 0.597 mV and the range
+   to 20.4 mV at ff, 1.62 V, -40 C with low passives, where it had read
+   0.746 mV and 23.2 mV, while ss, 1.62 V, 85 C still read 1.064 mV (make
+   crossings, run of 875c053). Low MIMs and a cold pair shrink the step
+   together, so a fixed capacitor that brings the hot crossings down
+   takes the cold ones below the budget. It stays on signoff/pending.
+
 Signed offset at typical read from its bracket
    With a fixed capacitor of 3 or 3.5 um the whole bench read +0.459 and
    +0.457 mV at typical against +/-0.42 mV, at code 33 (runs of dd62d2f
