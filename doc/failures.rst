@@ -349,9 +349,10 @@ HALF's shift read low at fast
 
 Trim range short at ff, 1.62 V, -40 C
    With the fixed 3 um capacitor the step fell to 0.597 mV and the range
-   to 20.4 mV at ff, 1.62 V, -40 C with low passives, where it had read
-   0.746 mV and 23.2 mV, while ss, 1.62 V, 85 C still read 1.064 mV (make
-   crossings, run of 875c053). Low MIMs and a cold pair shrink the step
+   to 20.4 mV at ff, 1.62 V, -40 C with low passives, where make
+   crossings had read 0.746 mV and 23.2 mV (run of 033f1a3), while ss,
+   1.62 V, 85 C still read 1.064 mV (core_trim at the crossings, extracted
+   core, run of 875c053). Low MIMs and a cold pair shrink the step
    together, so a fixed capacitor that brings the hot crossings down
    takes the cold ones below the budget. It stays on signoff/pending.
 
