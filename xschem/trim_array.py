@@ -6,6 +6,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "xschem/trim_array.sch"
 BITS = 6
 SERIES = 2
 UNIT_UM = 1.12
+FIXED_UM = 3.0
 
 KIT = "sky130_fd_pr/"
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'
@@ -59,6 +60,17 @@ CHAINS = [("%d" % bit, 2 ** bit, "Q%d" % bit) for bit in range(BITS - 1)] + \
 # switch on Y over fewer units, so their MIMs are larger (extracted core)
 UNIT_OF = {"0": 1.31, "1": 1.22, "2": 1.15, "3": 1.13, "h": 1.31}
 
+# fixed MIM from X to VSS: the same on both nodes, it adds to every
+# node's total and so scales every bit's weight alike
+def fixed(x):
+    wire(x - 400, -300, x, -300, "X")
+    wire(x, -300, x, -260, "X")
+    mim("CF", x, -230, 1, FIXED_UM)
+    wire(x, -200, x, -170, "VSS")
+    label(x, -170, "VSS", True)
+    text(x + 10, -360, "fixed, %g um" % FIXED_UM, 0.25)
+
+
 # title and notes
 text(-600, -900, "trim_array: 6-bit binary-weighted capacitive trim on one integration node", 0.5)
 text(-600, -840, "Written by xschem/trim_array.py; change the script and run it again.", 0.25)
@@ -77,6 +89,8 @@ text(-600, -678, "carries on Y whatever its size (1.3 fF in a one-unit cell agai
 text(-600, -665, "Units within a chain are MF copies, not separate instances: the kit's MIM scales its mismatch"
      " by 1/sqrt(MF), so each chain draws the spread of its own total,", 0.2)
 text(-600, -640, "and the inner nodes are shared within a chain in the layout too, so LVS sees one chain a cell.", 0.2)
+text(-600, -615, "CF, the same on both nodes, adds to each node's total and scales every bit's weight alike: without"
+     " it the step ran 1.05 to 1.09 mV a code at slow on the extracted core (CI run of cabe350).", 0.2)
 
 # ports
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "X"), ("ipin", "H")] + \
@@ -112,6 +126,8 @@ for column, (tag, copies, gate) in enumerate(CHAINS):
     wire(x, top, x, y_switch - 30, chain[-1])
     wire(x, y_switch - 30, x + 20, y_switch - 30, chain[-1])
     fet("MS%s" % tag, "nfet_01v8_lvt", x, y_switch, None, gate, "VSS", "VSS", 0.42, 0.35, copies)
+
+fixed(400 * len(CHAINS))
 
 # bit drivers, wider for the larger bits so that the gates hold during evaluation
 for bit in range(BITS):
