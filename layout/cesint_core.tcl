@@ -350,19 +350,28 @@ set ::abx 0.8    ;# A and B either side of the VSS shield on the axis
 proc sampler {} {
     global nlvt plvt
     set c $::axis
-    mim xsam.CHA 14 14 [expr {$c - 8.5}] 56 180
-    mim xsam.CHB 14 14 [expr {$c + 8.5}] 56 0
-    mos xsam.MN1 $nlvt 2 0.35 1 [expr {$c - 5.2}] 44
-    mos xsam.MP1 $plvt 2 0.35 1 [expr {$c - 2.1}] 44
-    mos xsam.MP2 $plvt 2 0.35 1 [expr {$c + 2.1}] 44
-    mos xsam.MN2 $nlvt 2 0.35 1 [expr {$c + 5.2}] 44
+    mim xsam.CHA 14 14 [expr {$c - 9.3}] 56 0
+    mim xsam.CHB 14 14 [expr {$c + 9.3}] 56 180
+    set bot {diffcov 20 viadrn +35 viasrc -35}
+    set top {diffcov 20 viadrn -35 viasrc +35}
+    mos xsam.MN1 $nlvt 2 0.35 1 [expr {$c - 5.2}] 44 {*}$bot
+    mos xsam.MP1 $plvt 2 0.35 1 [expr {$c - 2.1}] 44 {*}$top
+    mos xsam.MP2 $plvt 2 0.35 1 [expr {$c + 2.1}] 44 {*}$bot
+    mos xsam.MN2 $nlvt 2 0.35 1 [expr {$c + 5.2}] 44 {*}$top
 
-    # COL up from the pixel row and across both gates
-    vwire m3 46.0 31.75 43.4 0.4
+    # COL up from the pixel row into A's gate from the left, and round the
+    # capacitors into B's gate from the right, so that COL never crosses A
+    # or B
+    set xr [expr {$c + 19.2}]
+    set yr 64.8
+    vwire m3 46.0 31.75 $yr 0.4
+    hwire m3 $yr 45.8 [expr {$xr + 0.2}] 0.4
+    vwire m3 $xr 43.4 $yr 0.4
+    foreach x [list 46.0 $xr] {via2 $x 43.4}
     via2 46.0 31.75
-    via2 46.0 43.4
     foreach {d k} {xsam.MN1 0 xsam.MP1 1 xsam.MP2 0 xsam.MN2 1} {via1 [sd $d $k] 43.4}
-    hwire m2 43.4 46.0 [sd xsam.MN2 1]
+    hwire m2 43.4 46.0 [sd xsam.MP1 1]
+    hwire m2 43.4 [sd xsam.MP2 0] $xr
 
     # A and B: hold capacitor above, comparator below
     foreach {n s t1 t2} {A -1 xsam.MN1 xsam.MP1 B 1 xsam.MN2 xsam.MP2} {
@@ -380,7 +389,19 @@ proc sampler {} {
         via2 $xp 44.6
         vwire m3 $xp $::pair 44.6 0.4
         inner $n m3 $xp 42.0
+
+        # VSS between COL and the held node, tied to the nfet's ring
+        set t [ring $t1 [expr {$s < 0 ? "l" : "r"}]]
+        hwire m2 44.0 $t [expr {$c + $s * 1.2}]
+        foreach sd {l r} {via1 [ring $t1 $sd] 44.0}
     }
+
+    # VSS on the axis between A and B, up past the capacitors' plates
+    vwire m3 $c 42.6 47.6 0.3
+    rect m2 [expr {$c - 0.15}] 44.47 [expr {$c + 0.15}] 44.73
+    via2 $c 44.6
+    via3 $c 47.2
+    vwire m4 $c 46.8 48.5 0.42
 
     # gates to the left edge
     foreach {d y p} {xsam.MN1 39.0 S1 xsam.MP1 39.6 S1B xsam.MN2 40.2 S2 xsam.MP2 40.8 S2B} {
@@ -531,10 +552,21 @@ proc cmp_pair {y1 y2} {
     set ygb [expr {$y2 - 3.0}]
     set ga [gate xcmp.MIPb b $yga]
     set gb [gate xcmp.MINb b $ygb]
-    hwire m2 $yga $xa $ga
+    hwire m1 $yga $xa $ga
     hwire m2 $ygb $gb $xb
-    via2 $xa $yga
+    via12 $xa $yga
     via2 $xb $ygb
+
+    # VDD on m1 across the gap between the rows, joining the rings' bars:
+    # the short gates' pads of the two rows face each other there
+    foreach {d u} {xcmp.MINb xcmp.MIPa xcmp.MIPb xcmp.MINa} {
+        rect m1 [expr {[ring $d l] - 0.115}] [expr {[ring $d t] - 0.025}] \
+            [expr {[ring $d r] + 0.115}] [expr {[ring $u b] + 0.025}]
+    }
+
+    # A's m1 passes under B's riser beneath a VSS patch on the shield
+    rect m2 [expr {$c - 0.42}] [expr {$yga - 0.31}] [expr {$xb + 0.7}] [expr {$yga + 0.33}]
+    via2 $c $yga
     vwire m3 $xa $yga $::pair 0.4
     vwire m3 $xb $ygb $::pair 0.4
 
