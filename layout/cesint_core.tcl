@@ -365,7 +365,8 @@ proc sampler {} {
     set xr [expr {$c + 19.2}]
     set yr 64.8
     vwire m3 46.0 31.75 $yr 0.4
-    hwire m3 $yr 45.8 [expr {$xr + 0.2}] 0.4
+    hwire m2 $yr 46.0 $xr
+    foreach x [list 46.0 $xr] {via2 $x $yr}
     vwire m3 $xr 43.4 $yr 0.4
     foreach x [list 46.0 $xr] {via2 $x 43.4}
     via2 46.0 31.75
@@ -552,10 +553,6 @@ proc cmp_pair {y1 y2} {
     set ygb [expr {$y2 - 3.0}]
     set ga [gate xcmp.MIPb b $yga]
     set gb [gate xcmp.MINb b $ygb]
-    hwire m1 $yga $xa $ga
-    hwire m2 $ygb $gb $xb
-    via12 $xa $yga
-    via2 $xb $ygb
 
     # VDD on m1 across the gap between the rows, joining the rings' bars:
     # the short gates' pads of the two rows face each other there
@@ -564,11 +561,33 @@ proc cmp_pair {y1 y2} {
             [expr {[ring $d r] + 0.115}] [expr {[ring $u b] + 0.025}]
     }
 
-    # A's m1 passes under B's riser beneath a VSS patch on the shield
-    rect m2 [expr {$c - 0.42}] [expr {$yga - 0.31}] [expr {$xb + 0.7}] [expr {$yga + 0.33}]
-    via2 $c $yga
-    vwire m3 $xa $yga $::pair 0.4
-    vwire m3 $xb $ygb $::pair 0.4
+    # A and B change sides in the gap between the rows, A on m2 under a VSS
+    # patch, B on m4 over it, so that each riser passes only its own halves
+    set yj [ring xcmp.MIPa b]
+    set yu [expr {$yj + 0.93}]
+    set yl [expr {$yj - 0.92}]
+    set ym [expr {$yj - 1.52}]
+    vwire m3 $xa $yu $::pair 0.4
+    vwire m3 $xb $yu $::pair 0.4
+    via2 $xa $yu
+    vwire m2 $xa $yj $yu
+    hwire m2 $yj [expr {$xa - 0.13}] [expr {$xb + 0.13}]
+    vwire m2 $xb $yl $yj
+    via2 $xb $yl
+    via3 $xb $yu
+    vwire m4 $xb $yj $yu 0.3
+    hwire m4 $yj [expr {$xa - 0.15}] [expr {$xb + 0.15}] 0.3
+    vwire m4 $xa $ym $yj 0.3
+    via3 $xa $ym
+    rect m3 [expr {$c - 1.3}] [expr {$yj - 0.42}] [expr {$c + 1.3}] [expr {$yj + 0.42}]
+
+    # bottom halves: A on the right, B on the left, each from its own riser
+    vwire m3 $xb $yga $yl 0.4
+    vwire m3 $xa $ygb $ym 0.4
+    hwire m2 $yga $xb $ga
+    hwire m2 $ygb $gb $xa
+    via2 $xb $yga
+    via2 $xa $ygb
 
     # VSS shield between A and B, up to the sampler's VSS rail; without it
     # B's step when S2 closes kicks the held A through 4 fF
