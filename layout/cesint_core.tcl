@@ -363,10 +363,18 @@ proc sampler {} {
     # capacitors into B's gate from the right, so that COL never crosses A
     # or B
     set xr [expr {$c + 19.2}]
-    set yr 64.8
+    set yr 65.0
     vwire m3 46.0 31.75 $yr 0.4
-    hwire m2 $yr 46.0 $xr
-    foreach x [list 46.0 $xr] {via2 $x $yr}
+    hwire m1 $yr 46.0 $xr
+    foreach x [list 46.0 $xr] {via12 $x $yr}
+
+    # VSS on m3 over COL where it passes the plates, from the plates'
+    # bottom-plate strips on the axis
+    rect m3 [expr {$c - 25}] [expr {$yr - 0.55}] [expr {$c + 17}] [expr {$yr + 0.55}]
+    foreach x [list [expr {$c - 1.63}] [expr {$c + 1.63}]] {
+        vwire m4 $x 63.0 [expr {$yr + 0.21}] 0.48
+        via3 $x $yr
+    }
     vwire m3 $xr 43.4 $yr 0.4
     foreach x [list 46.0 $xr] {via2 $x 43.4}
     via2 46.0 31.75
@@ -559,6 +567,15 @@ proc cmp_pair {y1 y2} {
     foreach {d u} {xcmp.MINb xcmp.MIPa xcmp.MIPb xcmp.MINa} {
         rect m1 [expr {[ring $d l] - 0.115}] [expr {[ring $d t] - 0.025}] \
             [expr {[ring $d r] + 0.115}] [expr {[ring $u b] + 0.025}]
+
+        # and a VDD poly line between the gates' heads, tied to that m1
+        set yp [expr {([ring $d t] + [ring $u b]) / 2}]
+        set xo [expr {[ring $d l] + 0.4}]
+        rect poly [expr {[ring $d l] + 0.16}] [expr {$yp - 0.165}] \
+            [expr {[ring $d r] - 0.16}] [expr {$yp + 0.165}]
+        rect li [expr {$xo - 0.165}] [expr {$yp - 0.085}] [expr {$xo + 0.165}] [expr {$yp + 0.085}]
+        rect pc [expr {$xo - 0.085}] [expr {$yp - 0.085}] [expr {$xo + 0.085}] [expr {$yp + 0.085}]
+        rect mcon [expr {$xo - 0.085}] [expr {$yp - 0.085}] [expr {$xo + 0.085}] [expr {$yp + 0.085}]
     }
 
     # A and B change sides in the gap between the rows, A on m2 under a VSS
@@ -588,6 +605,9 @@ proc cmp_pair {y1 y2} {
     hwire m2 $ygb $gb $xa
     via2 $xb $yga
     via2 $xa $ygb
+
+    # VSS on m2 between the ends of A's and B's gate lines
+    foreach y [list $ya [expr {($yga + $ygb) / 2}]] {via2 $c $y}
 
     # VSS shield between A and B, up to the sampler's VSS rail; without it
     # B's step when S2 closes kicks the held A through 4 fF
