@@ -375,42 +375,44 @@ proc sampler {} {
         vwire m4 $x 63.0 [expr {$yr + 0.21}] 0.48
         via3 $x $yr
     }
-    vwire m3 $xr 43.4 $yr 0.4
-    foreach x [list 46.0 $xr] {via2 $x 43.4}
+    vwire m3 $xr 43.315 $yr 0.4
+    foreach x [list 46.0 $xr] {via2 $x 43.315}
     via2 46.0 31.75
-    foreach {d k} {xsam.MN1 0 xsam.MP1 1 xsam.MP2 0 xsam.MN2 1} {via1 [sd $d $k] 43.4}
-    hwire m2 43.4 46.0 [sd xsam.MP1 1]
-    hwire m2 43.4 [sd xsam.MP2 0] $xr
+    foreach {d k} {xsam.MN1 0 xsam.MP1 1 xsam.MP2 0 xsam.MN2 1} {via1 [sd $d $k] 43.315}
+    hwire m2 43.315 46.0 [sd xsam.MP1 1]
+    hwire m2 43.315 [sd xsam.MP2 0] $xr
 
     # A and B: hold capacitor above, comparator below
     foreach {n s t1 t2} {A -1 xsam.MN1 xsam.MP1 B 1 xsam.MN2 xsam.MP2} {
         set k1 [expr {$s < 0 ? 1 : 0}]
         set k2 [expr {$s < 0 ? 0 : 1}]
-        via1 [sd $t1 $k1] 44.6
-        via1 [sd $t2 $k2] 44.6
+        via1 [sd $t1 $k1] 44.685
+        via1 [sd $t2 $k2] 44.685
         set xp [expr {$c + $s * $::abx}]
-        hwire m2 44.6 [sd $t1 $k1] $xp
+        hwire m2 44.685 [sd $t1 $k1] $xp
         set xu [expr {$c + $s * 3.65}]
-        via2 $xu 44.6
-        vwire m3 $xu 44.6 47.2 0.4
+        via2 $xu 44.685
+        vwire m3 $xu 44.685 47.2 0.4
         via3 $xu 47.2
         vwire m4 $xu 47.0 49.6 0.6
-        via2 $xp 44.6
-        vwire m3 $xp $::pair 44.6 0.4
+        via2 $xp 44.685
+        vwire m3 $xp $::pair 44.685 0.4
         inner $n m3 $xp 42.0
 
-        # VSS between COL and the held node, tied to the nfet's ring
-        set t [ring $t1 [expr {$s < 0 ? "l" : "r"}]]
-        hwire m2 44.0 $t [expr {$c + $s * 1.2}]
+        # VSS between COL and the held node, tied to the nfet's ring, and
+        # under the riser beside COL's end
         foreach sd {l r} {via1 [ring $t1 $sd] 44.0}
+        rect m2 [expr {$xp - 0.3}] 43.185 [expr {$xp + 0.3}] 44.13
     }
+
+    hwire m2 44.0 [ring xsam.MN1 l] [ring xsam.MN2 r]
 
     # VSS on the axis between A and B, up past the capacitors' plates
     vwire m3 $c 42.6 47.6 0.3
-    rect m2 [expr {$c - 0.15}] 44.47 [expr {$c + 0.15}] 44.73
-    via2 $c 44.6
+    rect m2 [expr {$c - 0.15}] 44.555 [expr {$c + 0.15}] 44.815
+    via2 $c 44.685
     via3 $c 47.2
-    vwire m4 $c 46.8 48.5 0.42
+    vwire m4 $c 46.8 49.8 0.42
 
     # gates to the left edge
     foreach {d y p} {xsam.MN1 39.0 S1 xsam.MP1 39.6 S1B xsam.MN2 40.2 S2 xsam.MP2 40.8 S2B} {
@@ -596,7 +598,7 @@ proc cmp_pair {y1 y2} {
     hwire m4 $yj [expr {$xa - 0.15}] [expr {$xb + 0.15}] 0.3
     vwire m4 $xa $ym $yj 0.3
     via3 $xa $ym
-    rect m3 [expr {$c - 1.3}] [expr {$yj - 0.42}] [expr {$c + 1.3}] [expr {$yj + 0.42}]
+    rect m3 [expr {$c - 3.0}] [expr {$yj - 0.42}] [expr {$c + 3.0}] [expr {$yj + 0.42}]
 
     # bottom halves: A on the right, B on the left, each from its own riser
     vwire m3 $xb $yga $yl 0.4
