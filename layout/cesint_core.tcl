@@ -355,8 +355,8 @@ proc sampler {} {
     set bot {diffcov 20 viadrn +35 viasrc -35}
     set top {diffcov 20 viadrn -35 viasrc +35}
     mos xsam.MN1 $nlvt 2 0.35 1 [expr {$c - 5.2}] 44 {*}$bot
-    mos xsam.MP1 $plvt 2 0.35 1 [expr {$c - 2.1}] 44 {*}$top
-    mos xsam.MP2 $plvt 2 0.35 1 [expr {$c + 2.1}] 44 {*}$bot
+    mos xsam.MP1 $plvt 2 0.35 1 [expr {$c - 2.1}] 44 {*}$bot
+    mos xsam.MP2 $plvt 2 0.35 1 [expr {$c + 2.1}] 44 {*}$top
     mos xsam.MN2 $nlvt 2 0.35 1 [expr {$c + 5.2}] 44 {*}$top
 
     # COL up from the pixel row into A's gate from the left, and round the
@@ -378,14 +378,14 @@ proc sampler {} {
     vwire m3 $xr 43.315 $yr 0.4
     foreach x [list 46.0 $xr] {via2 $x 43.315}
     via2 46.0 31.75
-    foreach {d k} {xsam.MN1 0 xsam.MP1 1 xsam.MP2 0 xsam.MN2 1} {via1 [sd $d $k] 43.315}
-    hwire m2 43.315 46.0 [sd xsam.MP1 1]
-    hwire m2 43.315 [sd xsam.MP2 0] $xr
+    foreach {d k} {xsam.MN1 0 xsam.MP1 0 xsam.MP2 1 xsam.MN2 1} {via1 [sd $d $k] 43.315}
+    hwire m2 43.315 46.0 [sd xsam.MP1 0]
+    hwire m2 43.315 [sd xsam.MP2 1] $xr
 
     # A and B: hold capacitor above, comparator below
     foreach {n s t1 t2} {A -1 xsam.MN1 xsam.MP1 B 1 xsam.MN2 xsam.MP2} {
         set k1 [expr {$s < 0 ? 1 : 0}]
-        set k2 [expr {$s < 0 ? 0 : 1}]
+        set k2 [expr {$s < 0 ? 1 : 0}]
         via1 [sd $t1 $k1] 44.685
         via1 [sd $t2 $k2] 44.685
         set xp [expr {$c + $s * $::abx}]
