@@ -489,8 +489,16 @@ note. Where revision 2 replaced a fix, the row says so.
        2 uA. It is a 0.5% gain error on A - B that is zero at the trip, and a
        pair whose INJ rises 25 ns late moves alike, so the order of the edges
        adds nothing.
-     - Not mended yet: A needs shielding from COL and B in the sampler
-       layout. The row a_vsp judges the edge order alone (the late pair
-       subtracted), and a_vsp_total the whole movement, which stands on
-       signoff/pending.
+     - The sampler layout shields A: COL enters A's gate from the left and
+       B's gate round the capacitors from the right, so it never crosses A
+       or B; VSS lies between COL's and A's lines and on the axis up past
+       the plates; the gates' strips have one contact and vias at opposite
+       ends; the bottom-plate strips lie between the top plates. In the
+       quad A and B change sides between the rows (A on m2, B on m4, VSS
+       between), so each riser passes only its own halves, and VDD on m1
+       and poly lies between the rows' gate heads. A sees 0.111 fF from COL
+       and 0.077 fF from B in the C-only extraction, against 0.86 and
+       1.34 fF, and a_vsp_total reads 0.085, 0.075 and 0.097 mV at tt,
+       slow and fast (extracted core, commit e1c829c). The row a_vsp judges
+       the edge order alone (the late pair subtracted).
      - a_vsp: a_vsp and a_vsp_total at the corners

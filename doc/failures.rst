@@ -330,7 +330,15 @@ Model step taken from the schematic
    takes its step and offset from the extracted core at codes 31 to 33.
 
 A follows the set-point step after its hold
-   A moves 0.9 to 1.1 mV with the set-point step through 2.2 fF of wiring
-   to COL and B in the extracted core. It is a gain error common to the set
-   point and the photocurrent, and zero at the trip. Shielding A in the
-   sampler layout is the fix; it is not drawn yet (design review row 46).
+   A moved 0.88 to 1.14 mV with the set-point step, through 0.86 fF of
+   wiring to COL and 1.34 fF to B in the extracted core: the hold plates'
+   top plates faced each other across the axis (0.55 fF), COL's m2 crossed
+   under A's riser and ran beside A's m2, each gate's strips carried
+   0.23 fF across the gate, and in the quad A's and B's risers passed the
+   other's lower halves, whose gate heads faced the upper row's (0.65 fF).
+   COL now reaches B's gate round the capacitors, the gates' strips have
+   one contact and staggered vias, the plates' bottom-plate strips sit
+   between the top plates, and A and B change sides between the quad's rows
+   under VSS and VDD shields. A now sees 0.111 fF from COL and 0.077 fF
+   from B and moves 0.085, 0.075 and 0.097 mV at tt, slow and fast (a_vsp,
+   extracted core, commit e1c829c; design review row 46).

@@ -350,8 +350,13 @@ set ::abx 0.8    ;# A and B either side of the VSS shield on the axis
 proc sampler {} {
     global nlvt plvt
     set c $::axis
+
+    # bottom-plate strips between the top plates
     mim xsam.CHA 14 14 [expr {$c - 9.3}] 56 0
     mim xsam.CHB 14 14 [expr {$c + 9.3}] 56 180
+
+    # one contact a strip, COL's via at the bottom end and A's or B's at the
+    # top: full strips put 0.23 fF across each gate, these 0.04 fF
     set bot {diffcov 20 viadrn +35 viasrc -35}
     set top {diffcov 20 viadrn -35 viasrc +35}
     mos xsam.MN1 $nlvt 2 0.35 1 [expr {$c - 5.2}] 44 {*}$bot
@@ -365,31 +370,32 @@ proc sampler {} {
     set xr [expr {$c + 19.2}]
     set yr 65.0
     vwire m3 46.0 31.75 $yr 0.4
-    hwire m1 $yr 46.0 $xr
-    foreach x [list 46.0 $xr] {via12 $x $yr}
-
-    # VSS on m3 over COL where it passes the plates, from the plates'
-    # bottom-plate strips on the axis
-    rect m3 [expr {$c - 25}] [expr {$yr - 0.55}] [expr {$c + 17}] [expr {$yr + 0.55}]
-    foreach x [list [expr {$c - 1.63}] [expr {$c + 1.63}]] {
-        vwire m4 $x 63.0 [expr {$yr + 0.21}] 0.48
-        via3 $x $yr
-    }
     vwire m3 $xr 43.315 $yr 0.4
-    foreach x [list 46.0 $xr] {via2 $x 43.315}
+    hwire m1 $yr 46.0 $xr
+    foreach x [list 46.0 $xr] {
+        via12 $x $yr
+        via2 $x 43.315
+    }
     via2 46.0 31.75
     foreach {d k} {xsam.MN1 0 xsam.MP1 0 xsam.MP2 1 xsam.MN2 1} {via1 [sd $d $k] 43.315}
     hwire m2 43.315 46.0 [sd xsam.MP1 0]
     hwire m2 43.315 [sd xsam.MP2 1] $xr
 
+    # VSS on m3 over COL where it passes the plates, from the bottom-plate
+    # strips
+    rect m3 [expr {$c - 25}] [expr {$yr - 0.55}] [expr {$c + 17}] [expr {$yr + 0.55}]
+    foreach x [list [expr {$c - 1.63}] [expr {$c + 1.63}]] {
+        vwire m4 $x 63.0 [expr {$yr + 0.21}] 0.48
+        via3 $x $yr
+    }
+
     # A and B: hold capacitor above, comparator below
     foreach {n s t1 t2} {A -1 xsam.MN1 xsam.MP1 B 1 xsam.MN2 xsam.MP2} {
-        set k1 [expr {$s < 0 ? 1 : 0}]
-        set k2 [expr {$s < 0 ? 1 : 0}]
-        via1 [sd $t1 $k1] 44.685
-        via1 [sd $t2 $k2] 44.685
+        set k [expr {$s < 0 ? 1 : 0}]
+        via1 [sd $t1 $k] 44.685
+        via1 [sd $t2 $k] 44.685
         set xp [expr {$c + $s * $::abx}]
-        hwire m2 44.685 [sd $t1 $k1] $xp
+        hwire m2 44.685 [sd $t1 $k] $xp
         set xu [expr {$c + $s * 3.65}]
         via2 $xu 44.685
         vwire m3 $xu 44.685 47.2 0.4
@@ -399,12 +405,12 @@ proc sampler {} {
         vwire m3 $xp $::pair 44.685 0.4
         inner $n m3 $xp 42.0
 
-        # VSS between COL and the held node, tied to the nfet's ring, and
-        # under the riser beside COL's end
-        foreach sd {l r} {via1 [ring $t1 $sd] 44.0}
+        # VSS under the riser beside COL's end
         rect m2 [expr {$xp - 0.3}] 43.185 [expr {$xp + 0.3}] 44.13
+        foreach sd {l r} {via1 [ring $t1 $sd] 44.0}
     }
 
+    # VSS between COL's line and A's and B's, tied to the nfets' rings
     hwire m2 44.0 [ring xsam.MN1 l] [ring xsam.MN2 r]
 
     # VSS on the axis between A and B, up past the capacitors' plates
