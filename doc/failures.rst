@@ -341,4 +341,10 @@ A follows the set-point step after its hold
    between the top plates, and A and B change sides between the quad's rows
    under VSS and VDD shields. A now sees 0.111 fF from COL and 0.077 fF
    from B and moves 0.085, 0.075 and 0.097 mV at tt, slow and fast (a_vsp,
-   extracted core, commit e1c829c; design review row 46).
+   extracted core, commit e1c829c; design review row 46). With the same
+   layout the whole bench at tt calibrates to code 33 instead of 32 and
+   reads +0.59 mV signed against -0.36 mV: the last bit's decision sat
+   within about 0.1 mV of flipping, and the changed coupling of A and B to
+   XP, XN and the tail tips it (with those capacitors taken from the
+   earlier extraction, and only with all of them, the run returns to
+   code 32).
