@@ -350,37 +350,75 @@ set ::abx 0.8    ;# A and B either side of the VSS shield on the axis
 proc sampler {} {
     global nlvt plvt
     set c $::axis
-    mim xsam.CHA 14 14 [expr {$c - 8.5}] 56 180
-    mim xsam.CHB 14 14 [expr {$c + 8.5}] 56 0
-    mos xsam.MN1 $nlvt 2 0.35 1 [expr {$c - 5.2}] 44
-    mos xsam.MP1 $plvt 2 0.35 1 [expr {$c - 2.1}] 44
-    mos xsam.MP2 $plvt 2 0.35 1 [expr {$c + 2.1}] 44
-    mos xsam.MN2 $nlvt 2 0.35 1 [expr {$c + 5.2}] 44
 
-    # COL up from the pixel row and across both gates
-    vwire m3 46.0 31.75 43.4 0.4
+    # bottom-plate strips between the top plates
+    mim xsam.CHA 14 14 [expr {$c - 9.3}] 56 0
+    mim xsam.CHB 14 14 [expr {$c + 9.3}] 56 180
+
+    # one contact a strip, COL's via at the bottom end and A's or B's at the
+    # top: full strips put 0.23 fF across each gate, these 0.04 fF
+    set bot {diffcov 20 viadrn +35 viasrc -35}
+    set top {diffcov 20 viadrn -35 viasrc +35}
+    mos xsam.MN1 $nlvt 2 0.35 1 [expr {$c - 5.2}] 44 {*}$bot
+    mos xsam.MP1 $plvt 2 0.35 1 [expr {$c - 2.1}] 44 {*}$bot
+    mos xsam.MP2 $plvt 2 0.35 1 [expr {$c + 2.1}] 44 {*}$top
+    mos xsam.MN2 $nlvt 2 0.35 1 [expr {$c + 5.2}] 44 {*}$top
+
+    # COL up from the pixel row into A's gate from the left, and round the
+    # capacitors into B's gate from the right, so that COL never crosses A
+    # or B
+    set xr [expr {$c + 19.2}]
+    set yr 65.0
+    vwire m3 46.0 31.75 $yr 0.4
+    vwire m3 $xr 43.315 $yr 0.4
+    hwire m1 $yr 46.0 $xr
+    foreach x [list 46.0 $xr] {
+        via12 $x $yr
+        via2 $x 43.315
+    }
     via2 46.0 31.75
-    via2 46.0 43.4
-    foreach {d k} {xsam.MN1 0 xsam.MP1 1 xsam.MP2 0 xsam.MN2 1} {via1 [sd $d $k] 43.4}
-    hwire m2 43.4 46.0 [sd xsam.MN2 1]
+    foreach {d k} {xsam.MN1 0 xsam.MP1 0 xsam.MP2 1 xsam.MN2 1} {via1 [sd $d $k] 43.315}
+    hwire m2 43.315 46.0 [sd xsam.MP1 0]
+    hwire m2 43.315 [sd xsam.MP2 1] $xr
+
+    # VSS on m3 over COL where it passes the plates, from the bottom-plate
+    # strips
+    rect m3 [expr {$c - 25}] [expr {$yr - 0.55}] [expr {$c + 17}] [expr {$yr + 0.55}]
+    foreach x [list [expr {$c - 1.63}] [expr {$c + 1.63}]] {
+        vwire m4 $x 63.0 [expr {$yr + 0.21}] 0.48
+        via3 $x $yr
+    }
 
     # A and B: hold capacitor above, comparator below
     foreach {n s t1 t2} {A -1 xsam.MN1 xsam.MP1 B 1 xsam.MN2 xsam.MP2} {
-        set k1 [expr {$s < 0 ? 1 : 0}]
-        set k2 [expr {$s < 0 ? 0 : 1}]
-        via1 [sd $t1 $k1] 44.6
-        via1 [sd $t2 $k2] 44.6
+        set k [expr {$s < 0 ? 1 : 0}]
+        via1 [sd $t1 $k] 44.685
+        via1 [sd $t2 $k] 44.685
         set xp [expr {$c + $s * $::abx}]
-        hwire m2 44.6 [sd $t1 $k1] $xp
+        hwire m2 44.685 [sd $t1 $k] $xp
         set xu [expr {$c + $s * 3.65}]
-        via2 $xu 44.6
-        vwire m3 $xu 44.6 47.2 0.4
+        via2 $xu 44.685
+        vwire m3 $xu 44.685 47.2 0.4
         via3 $xu 47.2
         vwire m4 $xu 47.0 49.6 0.6
-        via2 $xp 44.6
-        vwire m3 $xp $::pair 44.6 0.4
+        via2 $xp 44.685
+        vwire m3 $xp $::pair 44.685 0.4
         inner $n m3 $xp 42.0
+
+        # VSS under the riser beside COL's end
+        rect m2 [expr {$xp - 0.3}] 43.185 [expr {$xp + 0.3}] 44.13
+        foreach sd {l r} {via1 [ring $t1 $sd] 44.0}
     }
+
+    # VSS between COL's line and A's and B's, tied to the nfets' rings
+    hwire m2 44.0 [ring xsam.MN1 l] [ring xsam.MN2 r]
+
+    # VSS on the axis between A and B, up past the capacitors' plates
+    vwire m3 $c 42.6 47.6 0.3
+    rect m2 [expr {$c - 0.15}] 44.555 [expr {$c + 0.15}] 44.815
+    via2 $c 44.685
+    via3 $c 47.2
+    vwire m4 $c 46.8 49.8 0.42
 
     # gates to the left edge
     foreach {d y p} {xsam.MN1 39.0 S1 xsam.MP1 39.6 S1B xsam.MN2 40.2 S2 xsam.MP2 40.8 S2B} {
@@ -531,12 +569,53 @@ proc cmp_pair {y1 y2} {
     set ygb [expr {$y2 - 3.0}]
     set ga [gate xcmp.MIPb b $yga]
     set gb [gate xcmp.MINb b $ygb]
-    hwire m2 $yga $xa $ga
-    hwire m2 $ygb $gb $xb
-    via2 $xa $yga
-    via2 $xb $ygb
-    vwire m3 $xa $yga $::pair 0.4
-    vwire m3 $xb $ygb $::pair 0.4
+
+    # VDD on m1 across the gap between the rows, joining the rings' bars:
+    # the short gates' pads of the two rows face each other there
+    foreach {d u} {xcmp.MINb xcmp.MIPa xcmp.MIPb xcmp.MINa} {
+        rect m1 [expr {[ring $d l] - 0.115}] [expr {[ring $d t] - 0.025}] \
+            [expr {[ring $d r] + 0.115}] [expr {[ring $u b] + 0.025}]
+
+        # and a VDD poly line between the gates' heads, tied to that m1
+        set yp [expr {([ring $d t] + [ring $u b]) / 2}]
+        set xo [expr {[ring $d l] + 0.4}]
+        rect poly [expr {[ring $d l] + 0.16}] [expr {$yp - 0.165}] \
+            [expr {[ring $d r] - 0.16}] [expr {$yp + 0.165}]
+        rect li [expr {$xo - 0.165}] [expr {$yp - 0.085}] [expr {$xo + 0.165}] [expr {$yp + 0.085}]
+        rect pc [expr {$xo - 0.085}] [expr {$yp - 0.085}] [expr {$xo + 0.085}] [expr {$yp + 0.085}]
+        rect mcon [expr {$xo - 0.085}] [expr {$yp - 0.085}] [expr {$xo + 0.085}] [expr {$yp + 0.085}]
+    }
+
+    # A and B change sides in the gap between the rows, A on m2 under a VSS
+    # patch, B on m4 over it, so that each riser passes only its own halves
+    set yj [ring xcmp.MIPa b]
+    set yu [expr {$yj + 0.93}]
+    set yl [expr {$yj - 0.92}]
+    set ym [expr {$yj - 1.52}]
+    vwire m3 $xa $yu $::pair 0.4
+    vwire m3 $xb $yu $::pair 0.4
+    via2 $xa $yu
+    vwire m2 $xa $yj $yu
+    hwire m2 $yj [expr {$xa - 0.13}] [expr {$xb + 0.13}]
+    vwire m2 $xb $yl $yj
+    via2 $xb $yl
+    via3 $xb $yu
+    vwire m4 $xb $yj $yu 0.3
+    hwire m4 $yj [expr {$xa - 0.15}] [expr {$xb + 0.15}] 0.3
+    vwire m4 $xa $ym $yj 0.3
+    via3 $xa $ym
+    rect m3 [expr {$c - 3.0}] [expr {$yj - 0.42}] [expr {$c + 3.0}] [expr {$yj + 0.42}]
+
+    # bottom halves: A on the right, B on the left, each from its own riser
+    vwire m3 $xb $yga $yl 0.4
+    vwire m3 $xa $ygb $ym 0.4
+    hwire m2 $yga $xb $ga
+    hwire m2 $ygb $gb $xa
+    via2 $xb $yga
+    via2 $xa $ygb
+
+    # VSS on m2 between the ends of A's and B's gate lines
+    foreach y [list $ya [expr {($yga + $ygb) / 2}]] {via2 $c $y}
 
     # VSS shield between A and B, up to the sampler's VSS rail; without it
     # B's step when S2 closes kicks the held A through 4 fF
