@@ -1,5 +1,11 @@
 * cesint calibration frame on the core
 
+* At the default reltol of 1e-3 a bisected threshold moved by up to 0.1 mV
+* with the path that reached it, as much as HALF's margin; 1e-4 holds a
+* repeated code within 0.02 mV and doubles the run time of each deck that
+* includes this frame.
+.options reltol=1e-4
+
 .param frame = 400n
 .csparam frame = frame
 .csparam vdd = vdd

@@ -8,11 +8,6 @@ cesint core trim thresholds
 
 .include $ROOT/benches/calibration_frame.spice
 
-* At the default reltol of 1e-3 a bisected threshold moved by up to 0.1 mV
-* with the path that reached it, as much as HALF's margin; 1e-4 holds a
-* repeated code within 0.02 mV and doubles the run time.
-.options reltol=1e-4
-
 .control
 set num_threads=1
 let thr = 0*vector(8)

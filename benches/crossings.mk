@@ -3,8 +3,9 @@
 CROSSINGS := ss_hot,ff_cold_low_supply,ff_hot_low_supply,tt_high_passives,tt_low_passives,sf_cold_low_supply,sf_hot_low_supply,fs_cold_low_supply,fs_hot_low_supply,sf_hot_high_supply
 CROSSING_BENCHES := follower linearity core_offset comparator history trim core_trim sp_ron a_vsp powerdown switch_order whole
 CROSSINGS_OUT := $(BUILD)/crossings
+CROSSINGS_JOBS ?= 3
 CROSSINGS_SIM := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-  --samples 0 -j 3 --out $(CROSSINGS_OUT)
+  --samples 0 -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
 
 .PHONY: crossings
 
