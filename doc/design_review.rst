@@ -409,7 +409,8 @@ note. Where revision 2 replaced a fix, the row says so.
        mismatch run read offsets of one sign, -1.72 to -0.15 mV.
      - A half-step unit on one integration node, switched by the logic
        (HALF) in calibration frames only, turns truncation into rounding. The
-       model takes the same rule in place of its (code - 31.5).
+       model adds HALF's weight, measured on the extracted core with each
+       bit's, in place of its (code - 31.5).
      - whole: offset_rounding (project row, signed offset without mismatch);
        offset_calibrated_mismatch and offset_goal_mismatch (signed offsets
        of both signs); core_trim: trim_half_shift at reltol 1e-4 (0.504,

@@ -368,12 +368,14 @@ Trim range short at ff, 1.62 V, -40 C
 Signed offset at typical read from its bracket
    With a fixed capacitor of 3 or 3.5 um the whole bench read +0.459 and
    +0.457 mV at typical against +/-0.42 mV, at code 33 (runs of dd62d2f
-   and 1b6ff6a, extracted core). Its five bisection frames bracket the
-   flip between +0.33 and +0.59 mV and print the middle, while
-   core_trim's thresholds put the offset at +0.33 to +0.41 mV, about
-   half a step from codes 33 and 34 alike. No trim size mends it, since
-   half a step of at least 0.7 mV plus half the bracket exceeds 0.42 mV.
-   It stays on signoff/pending.
+   and 1b6ff6a, extracted core). Its five bisection frames bracketed the
+   flip within 0.26 mV and printed the middle, as coarse as the row's
+   margin. The bench now bisects over seven frames, to 0.06 mV, and with
+   the fixed capacitors and the sampler's shielding reads +0.235, -0.273
+   and +0.059 mV at tt, slow and fast, at codes 33, 32 and 34 (runs of
+   8814757). A rounding search leaves up to half the local step, 0.43 mV
+   at a 0.86 mV step, so the row holds where each corner's offset happens
+   to fall rather than at every possible offset.
 
 Model step taken from the schematic
    Once the trim cells were sized for the wiring that only the layout has,
@@ -395,8 +397,8 @@ A follows the set-point step after its hold
    from B and moves 0.085, 0.075 and 0.097 mV at tt, slow and fast (a_vsp,
    extracted core, commit e1c829c; design review row 46). With the same
    layout the whole bench at tt calibrates to code 33 instead of 32 and
-   reads +0.59 mV signed against -0.36 mV: the last bit's decision sat
-   within about 0.1 mV of flipping, and the changed coupling of A and B to
+   reads +0.59 mV signed against -0.36 mV (five-frame bisection): the
+   last bit's decision sat within about 0.1 mV of flipping, and the changed coupling of A and B to
    XP, XN and the tail tips it (with those capacitors taken from the
    earlier extraction, and only with all of them, the run returns to
    code 32).

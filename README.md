@@ -170,52 +170,65 @@ The specification's ranges allow crossings that the three sign-off corners
 do not reach. `make crossings` runs each block's shortest bench and the whole
 bench once at each of them, outside CI, through benches/crossings.toml, and
 writes build/crossings.md. The figures below are from that run at commit
-033f1a3 (the design of the CI run), at VSP 0.94 V:
+c8e1c15 (the design of the CI run), at VSP 0.94 V:
+
+    make crossings CROSSINGS_JOBS=8
+
+which ran
 
     signoff sim benches/crossings.toml follower linearity core_offset comparator history trim core_trim \
       sp_ron a_vsp powerdown switch_order whole --corner ss_hot,ff_cold_low_supply,ff_hot_low_supply, \
       tt_high_passives,tt_low_passives,sf_cold_low_supply,sf_hot_low_supply,fs_cold_low_supply, \
-      fs_hot_low_supply,sf_hot_high_supply --samples 0 -j 3 --out build/crossings
+      fs_hot_low_supply,sf_hot_high_supply --samples 0 -j 8 --out build/crossings
 
 The ss and ff crossings keep their process corner's passives, the tt ones
 move the passives alone, and the sf and fs ones have typical passives. The
 comparator and trim block benches run the leaves' schematics with their
 common mode from a front-end run at the same crossing; every other bench runs
-the extracted core. Every run finished.
+the extracted core. Every run finished; the target ends in an error because
+rows missed, as listed below.
 
 | Figure | ss 1.62 V 85 C | ff 1.62 V -40 C | ff 1.62 V 85 C | tt, high passives | tt, low passives | sf 1.62 V -40 C | sf 1.62 V 85 C | fs 1.62 V -40 C | fs 1.62 V 85 C | sf 1.98 V 85 C |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Follower gain (at least 0.75) | 0.842 | 0.850 | 0.842 | 0.851 | 0.851 | 0.851 | 0.842 | 0.849 | 0.841 | 0.850 |
 | Linear range at the node (V, at least 0.3) | 0.531 | 0.700 | 0.690 | 0.578 | 0.656 | 0.675 | 0.666 | 0.556 | 0.547 | 0.690 |
-| Power-down current (uA, at most 2) | 0.0023 | 0.0020 | 0.0094 | 0.0025 | 0.0025 | 0.0019 | 0.0055 | 0.0020 | 0.0068 | 0.0074 |
+| Power-down current (uA, at most 2) | 0.0023 | 0.0020 | 0.0094 | 0.0025 | 0.0025 | 0.0020 | 0.0055 | 0.0020 | 0.0068 | 0.0074 |
 | Wrong decisions, overload, recovery | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | Start-up (us, at most 5) | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
-| Trim code after calibration | 32 | 32 | 33 | 32 | 33 | 32 | 32 | 32 | 33 | 33 |
-| Offset after calibration, signed (mV; at most 3, goal 2) | +0.08 | -0.02 | -0.09 | -0.24 | +0.27 | +0.15 | -0.07 | -0.07 | +0.63 | +0.61 |
-| Set point / trip (uA) | 2.204 / 2.205 | 1.733 / 1.732 | 1.733 / 1.732 | 2.206 / 2.202 | 1.733 / 1.736 | 1.961 / 1.963 | 1.961 / 1.960 | 1.961 / 1.959 | 1.961 / 1.971 | 1.962 / 1.970 |
-| Offset before trim, no mismatch (mV) | -0.04 | -0.66 | -1.00 | +0.01 | -0.24 | +0.85 | +0.19 | -0.13 | -0.12 | -0.21 |
+| Trim code after calibration | 33 | 33 | 33 | 33 | 33 | 32 | 33 | 33 | 33 | 33 |
+| Offset after calibration, signed (mV; at most 3, goal 2) | +0.87 | +0.08 | -0.60 | +0.58 | -0.05 | -0.29 | +0.38 | +0.36 | +0.14 | +0.14 |
+| Same, in steps about mid-scale (project row at the corners: within 0.42 mV) | **+0.79** | +0.13 | **-0.76** | +0.58 | -0.07 | -0.41 | +0.42 | +0.48 | +0.14 | +0.15 |
+| Set point / trip (uA) | 2.204 / 2.218 | 1.733 / 1.734 | 1.733 / 1.725 | 2.206 / 2.215 | 1.732 / 1.732 | 1.961 / 1.957 | 1.961 / 1.966 | 1.960 / 1.966 | 1.961 / 1.963 | 1.962 / 1.964 |
+| Offset before trim, no mismatch (mV) | -0.40 | -0.91 | -1.20 | -0.37 | -0.82 | +0.11 | -0.18 | -0.40 | -0.56 | -0.58 |
 | Comparator tail current held (at least 0.95) | 0.995 | 0.997 | 0.995 | 0.994 | 0.994 | 0.985 | 0.988 | 0.999 | 0.998 | 0.987 |
-| Decision time at 1 mV (ns, at most 20) | 5.36 | 3.43 | 2.88 | 4.70 | 3.60 | 6.78 | 4.89 | 4.17 | 3.67 | 4.46 |
+| Decision time at 1 mV (ns, at most 20) | 6.27 | 4.09 | 3.39 | 5.59 | 4.24 | 7.99 | 5.69 | 4.95 | 4.32 | 5.22 |
 | Strobe history (mV, at most 0.1) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Threshold against common mode (mV/mV, at most 0.02) | 0.0039 | 0.0011 | 0.0049 | 0.0031 | 0.0020 | 0.0063 | 0.0072 | 0.0011 | 0.0050 | 0.0036 |
-| Trim step about mid-scale (mV, 0.7 to 1.0) | **1.249** | 0.746 | 0.939 | **1.191** | 0.738 | 0.845 | **1.032** | 0.794 | **1.192** | **1.064** |
-| Trim step from code 31 to 32 (mV, 0.7 to 1.0) | **1.217** | 0.771 | 0.973 | **1.159** | 0.757 | 0.844 | **1.033** | 0.740 | **1.164** | **1.098** |
-| Trim range, below and above (mV, at least 22) | 42.3, 42.7 | 23.2, 23.5 | 30.9, 31.1 | 40.5, 40.8 | 25.4, 25.5 | 26.6, 27.1 | 34.4, 34.8 | 29.5, 29.4 | 39.2, 39.7 | 35.2, 35.3 |
-| HALF's shift (step) | 0.48 | 0.30 | 0.44 | 0.45 | 0.47 | 0.26 | 0.46 | 0.60 | 0.45 | 0.44 |
+| Threshold against common mode (mV/mV, at most 0.02) | 0.0033 | 0.0010 | 0.0040 | 0.0025 | 0.0017 | 0.0055 | 0.0063 | 0.0010 | 0.0043 | 0.0031 |
+| Trim step about mid-scale (mV, 0.7 to 1.0) | **1.094** | **0.596** | 0.789 | **1.002** | **0.658** | 0.722 | 0.905 | 0.754 | **1.001** | 0.938 |
+| Trim step from code 31 to 32 (mV, 0.7 to 1.0) | **1.032** | **0.599** | 0.797 | 0.976 | **0.673** | 0.725 | 0.905 | 0.719 | 0.970 | 0.968 |
+| Trim range, below and above (mV, at least 22) | 37.0, 37.1 | **20.5, 20.3** | 27.1, 27.1 | 35.1, 35.1 | 22.4, 22.4 | 23.3, 23.6 | 30.2, 30.5 | 25.6, 25.6 | 34.1, 34.4 | 30.7, 30.8 |
+| HALF's shift (step) | 0.48 | 0.49 | 0.44 | 0.54 | 0.45 | 0.49 | 0.45 | 0.54 | 0.47 | 0.43 |
 | Set-point gate R_on, VSP 0.3 to 1.5 V (kOhm, at most 2.5) | 1.03 | 0.66 | 0.63 | 0.61 | 0.61 | 1.31 | 0.86 | 0.83 | 0.74 | 0.56 |
-| VSP less BP at B's hold (mV) | 0.38 | 0.19 | 0.16 | 0.13 | 0.09 | 0.45 | 0.26 | 0.23 | 0.23 | 0.08 |
-| S2 after S1, gate after S2 (ns, at least 0.3 each) | 1.83, 2.96 | 0.72, 1.93 | 1.28, 2.18 | 1.08, 1.90 | 1.08, 1.90 | 0.66, 2.47 | 1.43, 2.65 | 1.01, 2.08 | 1.59, 2.43 | 1.18, 1.75 |
-| A against the set-point step: edge order, whole (mV, at most 0.1) | 0, **0.86** | 0, **1.12** | 0, **1.09** | 0, **0.94** | 0, **1.04** | 0.0001, **1.09** | 0, **1.06** | 0, **0.90** | 0.0001, **0.88** | 0, **1.10** |
+| VSP less BP at B's hold (mV) | 0.38 | 0.19 | 0.16 | 0.13 | 0.09 | 0.45 | 0.26 | 0.23 | 0.22 | 0.08 |
+| S2 after S1, gate after S2 (ns, at least 0.3 each) | 1.83, 2.95 | 0.72, 1.92 | 1.28, 2.18 | 1.08, 1.90 | 1.08, 1.90 | 0.66, 2.47 | 1.43, 2.65 | 1.01, 2.07 | 1.59, 2.42 | 1.18, 1.75 |
+| A against the set-point step: edge order, whole (mV, at most 0.1) | 0, 0.073 | 0, 0.095 | 0, 0.093 | 0, 0.080 | 0, 0.089 | 0, 0.093 | 0, 0.090 | 0, 0.077 | 0, 0.075 | 0, 0.094 |
 
 Every block works at every crossing, every binding row of the specification
-holds, and the offset stays under the 2 mV goal at every crossing (0.63 mV
-at worst; the revision 2 build read 2.88 mV at sf, 1.62 V, -40 C). The trim
-step misses its budget at five crossings, 1.03 to 1.25 mV, where the
-pair's I/gm and the MIM's corner both run high, while the range holds
-everywhere; those stand on signoff/pending. The signed offset of +0.63 and
-+0.61 mV at the two hot fs and sf crossings is 0.53 and 0.57 of the step
-there, inside +/-0.6 step, though outside the 0.42 mV of the offset_rounding
-row. A's whole movement against VSP misses everywhere, as at the corners.
+holds, and the offset stays under the 2 mV goal at every crossing (0.87 mV
+at worst). A's movement against VSP is under 0.1 mV everywhere. The trim
+step misses its budget at five crossings, 0.60 to 1.09 mV, and the range at
+ff, 1.62 V, -40 C is 20.3 mV: the step follows the MIM's corner and the
+pair's I/gm, which the fixed capacitors scale but do not cancel, and these
+stand on signoff/pending. The signed offset misses the corners' 0.42 mV at
+three crossings, and at ss, 1.62 V, 85 C and ff, 1.62 V, 85 C it is 0.79
+and 0.76 of the step there, outside the +/-0.6 step of a rounding search.
+At ss, 1.62 V, 85 C core_trim's calibration-frame thresholds put the
+search at code 32, 0.49 mV from zero (code 33 reads +0.13 mV with HALF
+high), while the whole bench's search ends at 33: the whole circuit's
+calibration frames sit at least 0.13 mV below the core trim bench's there.
+At ff, 1.62 V, 85 C the search ends at 33 with -0.57 mV left, where HALF
+moves the threshold by only 0.44 step. Neither is traced further in this
+run.
 
 ## Real-number model
 
@@ -223,19 +236,26 @@ model/cesint_model.sv integrates the photocurrent and the set-point charge on
 C_node. COL follows PD with the follower's gain and an 8 ns lag, never drops
 below COL's floor, and falls no faster than I_sink / C_col. A and B are held
 with kT/C noise, shot noise is added while the node integrates, and the
-comparator decides A - B + offset - (code - 32) step + noise > 0, with half
-a step added while HALF is high, which makes the search round as the
-transistors' does. The model bench (scripts/model_bench.py, a command bench)
-takes its parameters from block runs at the same corner: the extracted
-core's front end for the gain, reset levels, lag, sink current and
-capacitances, the noise bench for kT/C and the comparator's noise, and
-calibration frames on the extracted core at codes 31 to 33 for the trim step
-and offset, where the wiring of the drawn trim cells is. It then runs three
-records in Icarus around cesint_ctrl and writes them as CSV in its run
-folder: decision probability against photocurrent, a bang-bang loop of 4000
-frames that steps a laser 0.1 mA a frame (10 nA of monitor current), and 1000
-calibrations of parts whose raw offsets are drawn with a 5 mV sigma, with
-noise.
+comparator decides A - B - threshold + noise > 0, where
+
+    threshold = -offset + sum over bits i of (c_i - m_i) w_i + HALF w_h
+
+with c the trim code, m the mid-scale code 32, w_i each bit's weight and
+w_h HALF's. The weights are measured, not assumed binary: the model bench
+(scripts/model_bench.py, a command bench) bisects the threshold in
+calibration frames on the extracted core at code 32, at the codes one bit
+away from it (33, 34, 36, 40, 48, 31) and at 32 with HALF high, and
+scripts/model_fit.py solves the equation for the offset and the seven
+weights. A slip in the drawn arrays therefore reaches the model's search as
+it would reach the chip's. The bench takes its other parameters from block
+runs at the same corner: the extracted core's front end for the gain, reset
+levels, lag, sink current and capacitances, and the noise bench for kT/C and
+the comparator's noise. It then runs three records in Icarus around
+cesint_ctrl and writes them as CSV in its run folder: decision probability
+against photocurrent, a bang-bang loop of 4000 frames that steps a laser
+0.1 mA a frame (10 nA of monitor current), and 1000 calibrations of parts
+whose raw offsets are drawn with a 5 mV sigma, with noise. It also prints
+the noiseless search's code and residual from the fitted weights.
 
 | Figure (model, CI run of cabe350) | tt | slow | fast |
 |---|---|---|---|
@@ -255,10 +275,11 @@ noise.
 | Trim step (mV, extracted core) | 0.970 | 1.033 | 0.910 |
 | C_sp, C_node (pF) | 0.419, 2.529 | 0.471, 2.895 | 0.370, 2.163 |
 
-The model differs from the transistors where you would look for it: HALF
-moves its threshold by exactly half a step, where the core's unit moves it
-by 0.39 to 0.51 step; its mV per uA is the DC secant gain (2 to 3% under the
-whole bench's transient slope); and it has one reset level, the lit one.
+The model differs from the transistors where you would look for it: its
+threshold has no memory of the codes before it, where the core's moves by
+up to 0.04 mV with them; its mV per uA is the DC secant gain (2 to 3% under
+the whole bench's transient slope); and it has one reset level, the lit
+one.
 `make datasheet` fits a probit to each decision-probability record
 (scripts/datasheet_plots.py, with scipy) for the trip and the decision
 noise in nanoamperes.
@@ -299,7 +320,7 @@ spare.
 | Fault | Slip | Caught by |
 |---|---|---|
 | tail_reset_off | the comparator's tail reset left as a dummy, gate on VSS | strobe_history (history bench) |
-| trim_cell_wrong_bit | the second bit-4 cell of bit 5 drawn on bit 4's gate line | not caught: the model bench cannot fit the broken trim and exits, which is no catch (signoff/pending) |
+| trim_cell_wrong_bit | the second bit-4 cell of bit 5 drawn on bit 4's gate line | model_calibration (model bench): the weights measured on the faulted core put bit 4 at about 32 units and bit 5 at 16, and the model's search lands far off (FAULTFIG) |
 | trim_lsb_first | the trim search tries its bits from the least significant up | logic_bench |
 | pd_via_missing | the via from PD's m4 strap to its m3 drop left out of the layout | LVS of cesint_core |
 
@@ -322,9 +343,12 @@ These hold no binding row back.
   mismatch run overstates the error of the high bits. The kit's MIM scales
   its mismatch with the copies' total area, so each chain draws the spread
   of its whole capacitance.
-- A follows the set-point step after its hold by 0.9 to 1.1 mV at VSP =
-  1.5 V through wiring to COL and B, a gain error of about 0.5% on A - B
-  that is zero at the trip (design review row 46).
+- A rounding search leaves up to half the local step, 0.43 mV at a
+  0.86 mV step, so the signed-offset row's 0.42 mV holds where each
+  corner's offset happens to fall, not at every offset a part could have.
+- Bit 1 weighs 2.1 times bit 0 in the model bench's weights at typical
+  (1.894 against 0.900 mV, extracted core), so the step from code 33 to 34
+  is 1.0 mV against 0.9 mV about it.
 - The window modes (WIN) are not built: the window is 200 ns.
 
 ## Use
