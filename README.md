@@ -35,6 +35,7 @@ switches in during the search (HALF) makes the search round. READY rises
   COL --TG(S1)-- A (Chold 0.4 pF) --> INP   comparator: PMOS-input StrongARM,
   COL --TG(S2)-- B (Chold 0.4 pF) --> INN   tail held at VSS while CMP is low,
                                             two 6-bit trim arrays on XP and XN,
+                                            a fixed 3 um MIM on each,
                                             half-step unit on XP (HALF),
                                             NOR SR latch -> DEC
 
@@ -67,7 +68,7 @@ PD by Csp VSP / C_node. The drivers set that order: delay_rise holds S2's
 closing back by 1.0 to 1.1 ns at the corners, so A is never held with B's
 capacitor on COL, and INJ passes a delay_rise of its own and then
 driver_bbm, which releases HOLD and closes the gate 1.5 to 2.6 ns after S2
-has closed (switch_order bench, CI run of cabe350). B is held at 275 ns and
+has closed (switch_order bench, CI run of 38db2e6). B is held at 275 ns and
 INJ falls when the reset starts at 350 ns, the gate opening before HOLD
 takes BP back to VSS. The comparator decides in slot 6, and ABOVE takes the
 decision at the next frame's first edge.
@@ -92,78 +93,78 @@ strobes only, so the search ends where a rounding search would.
 ## Results
 
 The figures below are from the last run of `.ci/run`, on a clean clone of
-commit cabe350 with an empty HOME (`make test`: pytest, then `signoff run
-signoff/cesint.toml` and `signoff run signoff/cesint_core.toml`, 15 minutes
-on 8 cores). Two earlier clean-clone runs of the same design, at 22d7ec6 and
-b4ae5f1, gave the same value for every row. Decks that include the core run
-its Magic extraction (C only) with the switch drivers and the logic from
-their schematics; signoff labels these rows "on the schematic" because the
-drivers are not drawn. The comparator, history and threshold_common_mode
-rows run the comparator and trim array schematics alone. The margin is how
-far the worst figure sits inside its limit.
+commit 38db2e6 with an empty HOME (`make test`: pytest, then `signoff run
+signoff/cesint.toml` and `signoff run signoff/cesint_core.toml`, 20.6
+minutes on 8 cores); both configurations ended SIGNOFF PASS. Decks that
+include the core run its Magic extraction (C only) with the switch drivers
+and the logic from their schematics; signoff labels these rows "on the
+schematic" because the drivers are not drawn. The comparator, history and
+threshold_common_mode rows run the comparator and trim array schematics
+alone. The margin is how far the worst figure sits inside its limit.
 
 | Row | Limit | tt | slow | fast | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Offset after calibration (mV) | at most 3; project goal 2 | 0.36 | 0.12 | 0.46 | 2.54 | extracted core |
-| Same, fixed-seed mismatch, 10 samples a corner (mV) | at most 3; project goal 2 | 0.00 to 0.65 | 0.18 to 0.58 | 0.07 to 0.74 | 2.26 | extracted core |
-| Signed offset without mismatch (mV, project row) | within +/-0.42 | -0.36 | +0.12 | **+0.46** | missed by 0.04 | extracted core |
+| Offset after calibration (mV) | at most 3; project goal 2 | 0.24 | 0.27 | 0.06 | 2.73 | extracted core |
+| Same, fixed-seed mismatch, 10 samples a corner (mV) | at most 3; project goal 2 | 0.01 to 0.47 | 0.10 to 0.43 | 0.01 to 0.48 | 2.52 | extracted core |
+| Signed offset without mismatch (mV, project row) | within +/-0.42 | +0.24 | -0.27 | +0.06 | 0.15 | extracted core |
 | Enable to first valid decision (us) | at most 5; stretch 3.5 | 3.31 | 3.31 | 3.31 | 1.69; 0.19 | extracted core |
 | Wrong decisions at 1.6 and 2.4 uA | 0 | 0 | 0 | 0 | | extracted core |
 | Wrong decisions at 50 uA (project row) | 0 | 0 | 0 | 0 | | extracted core |
 | Wrong decisions at 1.6 uA right after 50 uA (project row) | 0 | 0 | 0 | 0 | | extracted core |
 | Follower gain (V/V) | at least 0.75 | 0.851 | 0.850 | 0.851 | 0.100 | extracted core |
 | Linear range at the node (V) | at least 0.3, at slow | | 0.539 | | 0.239 | extracted core |
-| Active power (uW) | at most 110, at tt | 50.2 | | | 59.8 | extracted core, gate-level logic |
+| Active power (uW) | at most 110, at tt | 50.6 | | | 59.4 | extracted core, gate-level logic |
 | Power-down current (uA) | at most 2, at fast 85 C | | | 0.014 | 1.99 | extracted core, gate-level logic |
-| Decision noise sigma, estimate from .noise (mV) | stretch, at most 1.5 | 0.36 | 0.28 | 0.41 | 1.09 | extracted core |
-| Offset before trim, sigma of 10 samples (mV) | none | 4.48 | | | | extracted core |
-| Trip current (uA) | none; set point 1.962 | 1.957 | | | | extracted core |
-| Trip of the real-number model (uA) | within 5% of the transistors' (goal) | 1.968 (0.59%) | | | 4.41 points | model |
-| Trip with a 2 pF photodiode (uA) | within 2% of the 1 pF trip (project goal) | 1.958 (0.07%) | | | 1.93 points | extracted core |
-| Calibrated trip against Q_sp / T at VSP 0.3, 0.94, 1.5 V (%, project row) | within 5 | -0.82, -0.28, -0.03 | +0.41, +0.10, +0.09 | +0.67, +0.33, +0.22 | 4.18 | extracted core |
-| Set-point charge per volt against its value at 0.94 V (%, project row) | within 1 | 0.008 | 0.013 | 0.011 | 0.99 | extracted reference set points |
+| Decision noise sigma, estimate from .noise (mV) | stretch, at most 1.5 | 0.33 | 0.26 | 0.38 | 1.12 | extracted core |
+| Offset before trim, sigma of 10 samples (mV) | none | 3.75 | | | | extracted core |
+| Trip current (uA) | none; set point 1.962 | 1.965 | | | | extracted core |
+| Trip of the real-number model (uA) | within 5% of the transistors' (goal) | 1.977 (0.59%) | | | 4.41 points | model |
+| Trip with a 2 pF photodiode (uA) | within 2% of the 1 pF trip (project goal) | 1.967 (0.08%) | | | 1.92 points | extracted core |
+| Calibrated trip against Q_sp / T at VSP 0.3, 0.94, 1.5 V (%, project row) | within 5 | +0.47, +0.17, +0.22 | -0.54, -0.21, -0.07 | -0.28, +0.04, +0.03 | 4.46 | extracted core |
+| Set-point charge per volt against its value at 0.94 V (%, project row) | within 1 | 0.012 | 0.013 | 0.016 | 0.98 | extracted reference set points |
 | Set-point gate R_on, VSP 0.3 to 1.5 V (kOhm, project row) | at most 2.5 | 0.61 | 1.89 | 0.43 | 0.61 | schematic |
 | VSP less BP at B's hold, frame at the trip (mV, printed) | none | 0.11 | 0.58 | 0.05 | | extracted core |
 | A against the set-point step, edge order alone (mV, project row) | at most 0.1 | 0 | 0 | 0 | 0.1 | extracted core |
-| A against the set-point step, whole (mV, project row) | at most 0.1 | **0.99** | **0.88** | **1.14** | missed | extracted core |
+| A against the set-point step, whole (mV, project row) | at most 0.1 | 0.085 | 0.075 | 0.097 | 0.003 | extracted core |
 | S2 closing after S1 opens (ns, project row) | at least 0.3 | 1.08 | 1.01 | 1.04 | 0.71 | extracted core |
-| Set-point gate closing after S2 closes (ns, project rows) | at least 0.3 | 1.90 | 2.60 | 1.47 | 1.17 | extracted core |
+| Set-point gate closing after S2 closes (ns, project rows) | at least 0.3 | 1.90 | 2.59 | 1.46 | 1.16 | extracted core |
 | Logic bench failures | 0 | 0 | | | | cesint_ctrl RTL around the model |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | | cesint_ctrl RTL |
 | Routed violations, OpenROAD flow | 0 | 0 | | | | routed cesint_ctrl |
 | Worst setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 1.94, 0.21 | | | 1.94, 0.21 | routed cesint_ctrl |
-| Comparator decision at 1 mV (ns, project row) | at most 20 | 4.11 | 6.72 | 2.88 | 13.28 | schematic |
+| Comparator decision at 1 mV (ns, project row) | at most 20 | 4.87 | 7.97 | 3.43 | 12.03 | schematic |
 | Comparator tail current held (project row) | at least 0.95 | 0.994 | 0.997 | 0.993 | 0.043 | schematic |
 | Strobe history (mV, project row) | at most 0.1 | 0 | 0 | 0 | 0.1 | schematic |
 | DEC holds through the comparator's reset (project row) | 1 | 1 | 1 | 1 | | schematic |
-| Threshold against common mode, -50 to +120 mV (mV/mV, project row) | at most 0.02 | 0.0025 | 0.0015 | 0.0049 | 0.015 | schematic |
-| Trim range below and above mid-scale (mV, project rows) | at least 22 | 32.6, 32.8 | 33.2, 33.4 | 30.8, 30.7 | 8.7 | extracted core |
-| Trim step about mid-scale, codes 31 to 33 (mV, project row) | 0.7 to 1.0 | 0.970 | **1.033** | 0.910 | missed by 0.033 | extracted core |
-| Trim step from code 31 to 32 (mV, project row) | 0.7 to 1.0 | 0.969 | **1.029** | 0.916 | missed by 0.029 | extracted core |
-| HALF's shift at code 32 (mV, printed) | none | -0.47 | -0.53 | -0.35 | | extracted core |
-| Worst of 1000 noisy calibrations (mV, project row) | at most 3 | 1.57 | 1.25 | 1.39 | 1.43 | model |
+| Threshold against common mode, -50 to +120 mV (mV/mV, project row) | at most 0.02 | 0.0021 | 0.0013 | 0.0041 | 0.016 | schematic |
+| Trim range below and above mid-scale (mV, project rows) | at least 22 | 28.4, 28.5 | 29.0, 29.0 | 27.0, 27.0 | 5.0 | extracted core |
+| Trim step about mid-scale, codes 31 to 33 (mV, project row) | 0.7 to 1.0 | 0.850 | 0.882 | 0.814 | 0.114 | extracted core |
+| Trim step from code 31 to 32 (mV, project row) | 0.7 to 1.0 | 0.859 | 0.843 | 0.847 | 0.141 | extracted core |
+| HALF's shift at code 32 (mV, printed) | none | -0.42 | -0.41 | -0.35 | | extracted core |
+| Worst of 1000 noisy calibrations (mV, project row) | at most 3 | 1.35 | 1.30 | 1.37 | 1.63 | model |
 
 The set point Csp VSP / T at VSP = 0.94 V is 1.962 uA at tt, 2.203 at slow
-and 1.733 at fast, measured in the same runs, and the trip 1.957, 2.205 and
-1.739 uA. After calibration the trim codes of the mismatch run span 22 to
-40, and its signed offsets lie between -0.40 and +0.74 mV, of both signs:
-the search rounds. HALF's unit moves the threshold by 0.49, 0.51 and 0.39
-step at tt, slow and fast. The noise estimate includes the photocurrent's
-shot noise (0.078 to 0.093 mV) and the set-point switch's kT/C (18 to
-26 uV).
+and 1.733 at fast, measured in the same runs, and the trip 1.965, 2.199 and
+1.734 uA. After calibration the trim codes of the mismatch run span 24 to
+43, and its signed offsets lie between -0.41 and +0.48 mV, of both signs:
+the search rounds. HALF's unit moves the threshold by 0.50, 0.46 and 0.43
+step at tt, slow and fast; the core trim deck and the model's trim deck run
+at reltol 1e-4, where a repeated code reads within 0.02 mV (at 1e-3 it
+moved by up to 0.1 mV with the decisions before it). The noise estimate
+includes the photocurrent's shot noise and the set-point switch's kT/C.
 
 cesint_core (signoff/cesint_core.toml, same run): DRC clean, LVS match,
-C-only extraction, follower gain on the core alone met, 210.3 x 113.7 um
-(23897 um2, against the project's own bound of 26000 um2).
+C-only extraction, follower gain on the core alone met, 210.3 x 113.9 um
+(23950 um2, against the project's own bound of 26000 um2).
 
-Four rows miss, and each stands on signoff/pending with its reason: the
-trim step about mid-scale and from code 31 to 32 at slow, by 3%; the signed
-offset at fast, which is 0.51 of the 0.910 mV step that core_trim measured
-there, inside the +/-0.6 step that rounding allows but outside 0.42 mV,
-the bound that holds at any step the trim rows pass (signoff's goals read
-each row at its first corner only, so the ratio of two benches' figures at
-one corner cannot be a row); and A's whole movement against VSP, which is
-wiring after A's hold (design review row 46).
+Every row meets its limit at the three corners. The signed offset's 0.42 mV
+is 0.6 of the least step that the trim rows allow, the one bound that holds
+at any step they pass (signoff's goals read each row at its first corner
+only, so the ratio of two benches' figures at one corner cannot be a row);
+a rounding search leaves up to half the local step, 0.43 mV at 0.86 mV, so
+it holds because of where each corner's offset falls. The whole bench
+bisects the trip over seven frames, to 0.06 mV at the sampled difference.
+
 ## Crossings
 
 The specification's ranges allow crossings that the three sign-off corners
@@ -186,7 +187,7 @@ move the passives alone, and the sf and fs ones have typical passives. The
 comparator and trim block benches run the leaves' schematics with their
 common mode from a front-end run at the same crossing; every other bench runs
 the extracted core. Every run finished; the target ends in an error because
-rows missed, as listed below.
+rows missed at some crossings, in bold below.
 
 | Figure | ss 1.62 V 85 C | ff 1.62 V -40 C | ff 1.62 V 85 C | tt, high passives | tt, low passives | sf 1.62 V -40 C | sf 1.62 V 85 C | fs 1.62 V -40 C | fs 1.62 V 85 C | sf 1.98 V 85 C |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -257,22 +258,25 @@ against photocurrent, a bang-bang loop of 4000 frames that steps a laser
 whose raw offsets are drawn with a 5 mV sigma, with noise. It also prints
 the noiseless search's code and residual from the fitted weights.
 
-| Figure (model, CI run of cabe350) | tt | slow | fast |
+| Figure (model, CI run of 38db2e6) | tt | slow | fast |
 |---|---|---|---|
-| Trip, 50% of the decision probability (uA) | 1.9681 | 2.2205 | 1.7457 |
-| Trip of the whole bench on the extracted core (uA) | 1.9566 | 2.2054 | 1.7389 |
-| Agreement (goal: within 5% at tt) | +0.59% | +0.68% | +0.39% |
-| S-curve, 10 to 90% (nA) | 13.3 | 12.2 | 13.2 |
-| Bang-bang loop: mean, peak to peak (uA) | 1.9680, 0.04 | 2.2205, 0.04 | 1.7456, 0.04 |
-| Worst of 1000 noisy calibrations (mV, project row: at most 3) | 1.57 | 1.25 | 1.39 |
-| Mean and sigma of those calibrations (mV) | 0.004, 0.43 | 0.010, 0.41 | -0.005, 0.47 |
+| Trip, 50% of the decision probability (uA) | 1.9770 | 2.2144 | 1.7428 |
+| Trip of the whole bench on the extracted core (uA) | 1.9654 | 2.1989 | 1.7339 |
+| Agreement (goal: within 5% at tt) | +0.59% | +0.71% | +0.51% |
+| S-curve, 10 to 90% (nA) | 12.4 | 11.0 | 12.3 |
+| Bang-bang loop: mean, peak to peak (uA) | 1.9772, 0.04 | 2.2145, 0.03 | 1.7430, 0.04 |
+| Worst of 1000 noisy calibrations (mV, project row: at most 3) | 1.35 | 1.30 | 1.37 |
+| Mean and sigma of those calibrations (mV) | 0.042, 0.41 | 0.028, 0.35 | -0.037, 0.45 |
+| Noiseless search: code, residual (mV); whole bench's code | 33, -0.26; 33 | 32, +0.20; 32 | 34, +0.01; 34 |
 
 | Parameter from the block runs | tt | slow | fast |
 |---|---|---|---|
 | Follower gain | 0.852 | 0.850 | 0.852 |
 | Sink current (uA) | 4.88 | 4.83 | 4.91 |
-| Comparator noise, kT/C (mV at A - B) | 0.289, 0.201 | 0.215, 0.164 | 0.324, 0.236 |
-| Trim step (mV, extracted core) | 0.970 | 1.033 | 0.910 |
+| Comparator noise, kT/C (mV at A - B) | 0.243, 0.200 | 0.180, 0.163 | 0.286, 0.235 |
+| Threshold at code 32 (mV, extracted core) | -0.644 | -0.198 | -1.782 |
+| Bit weights w0 to w5 (mV, extracted core) | 0.900, 1.894, 3.685, 7.281, 14.44, 29.03 | 0.916, 1.950, 3.726, 7.333, 14.62, 29.37 | 0.770, 1.776, 3.432, 6.794, 13.60, 27.20 |
+| HALF's weight w_h (mV, extracted core) | -0.431 | -0.427 | -0.460 |
 | C_sp, C_node (pF) | 0.419, 2.529 | 0.471, 2.895 | 0.370, 2.163 |
 
 The model differs from the transistors where you would look for it: its
@@ -302,7 +306,7 @@ fast Liberty corners, then times the routed design once for each corner with
 OpenRCX parasitics and a 5% early and late derate (flow/cesint_ctrl.sdc). It
 runs as the flow bench, or alone with `bash flow/run.sh`, in about 2.5
 minutes on two cores, and repeated runs give the same routed database. In
-the CI run of cabe350 it routed 91 cells with 0 violations, 1.94 ns of
+the CI run of 38db2e6 it routed 91 cells with 0 violations, 1.94 ns of
 setup slack and 0.21 ns of hold slack.
 
 | Corner | Liberty | Extraction rules |
@@ -320,19 +324,18 @@ spare.
 | Fault | Slip | Caught by |
 |---|---|---|
 | tail_reset_off | the comparator's tail reset left as a dummy, gate on VSS | strobe_history (history bench) |
-| trim_cell_wrong_bit | the second bit-4 cell of bit 5 drawn on bit 4's gate line | model_calibration (model bench): the weights measured on the faulted core put bit 4 at about 32 units and bit 5 at 16, and the model's search lands far off (FAULTFIG) |
+| trim_cell_wrong_bit | the second bit-4 cell of bit 5 drawn on bit 4's gate line | model_calibration (model bench): the weights measured on the faulted core put bit 4 at 27 to 29 mV and bit 5 at half that, the noiseless search ends at code 47, and the worst of 1000 calibrations reads 13.9 to 14.4 mV at the three corners (faults check, CI run of 38db2e6) |
 | trim_lsb_first | the trim search tries its bits from the least significant up | logic_bench |
 | pd_via_missing | the via from PD's m4 strap to its m3 drop left out of the layout | LVS of cesint_core |
 
 ## Open items
 
 signoff/pending lists what is not met or not built, and `make test` prints
-it. Every row of the specification is built and every binding row of the
-specification is met. Open are four project rows (the trim step at slow, by
-3%, the signed offset at fast, A's whole movement against VSP) and the
-planted fault whose catch the model bench does not yet give, each with its
-attempts, and the crossings that miss the trim budget. So the models
-configuration ends SIGNOFF OPEN, not SIGNOFF PASS. doc/datasheet.md is the
+it. Every row of the specification is built and met, every project row is
+met at the three corners, and both configurations end SIGNOFF PASS. One
+project row stands open: the trim budget at the crossings, where the step
+runs from 0.60 to 1.09 mV and the range at ff, 1.62 V, -40 C is 20.3 mV
+(Crossings, with its attempts on signoff/pending). doc/datasheet.md is the
 datasheet, with its curves from `make datasheet`.
 
 ## Known limitations
@@ -346,9 +349,11 @@ These hold no binding row back.
 - A rounding search leaves up to half the local step, 0.43 mV at a
   0.86 mV step, so the signed-offset row's 0.42 mV holds where each
   corner's offset happens to fall, not at every offset a part could have.
-- Bit 1 weighs 2.1 times bit 0 in the model bench's weights at typical
-  (1.894 against 0.900 mV, extracted core), so the step from code 33 to 34
-  is 1.0 mV against 0.9 mV about it.
+- Bit 1 weighs 2.1 to 2.3 times bit 0 in the model bench's weights
+  (1.894 against 0.900 mV at tt, 1.776 against 0.770 mV at fast, extracted
+  core, CI run of 38db2e6), so the step from code 33 to 34 is 1.0 mV
+  against 0.8 to 0.9 mV about it. Bit 0's and HALF's cells read light
+  against the array's mean step at fast.
 - The window modes (WIN) are not built: the window is 200 ns.
 
 ## Use
@@ -367,7 +372,8 @@ build/logic. `make test` runs pytest on the measurement scripts and `signoff
 run` on each configuration in signoff/, then prints signoff/pending. CI runs
 `.ci/run`, which installs the Python packages (numpy, scipy and pytest) and
 calls `make test`. `make crossings` runs the block benches and the whole
-bench once at each crossing, outside CI, and writes build/crossings.md.
+bench once at each crossing, outside CI, and writes build/crossings.md
+(`CROSSINGS_JOBS=N` sets how many runs go at once, 3 by default).
 `make datasheet` installs matplotlib and scipy, runs the whole, core trim
 and model benches at the three corners and the trip at VSP = 0.3, 0.6, 1.2
 and 1.5 V, outside CI, and redraws the datasheet's curves in doc/. `make png`
@@ -392,7 +398,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off.
 | rtl/, synth/ | cesint_ctrl in SystemVerilog, its Makefile fragment and Yosys script |
 | model/ | cesint_model, the real-number model of the analog path |
 | flow/ | the OpenROAD flow script of cesint_ctrl, its configuration, SDC and timing script |
-| benches/ | sign-off benches and the crossings configuration; benches/blocks/ holds the block benches, benches/model/ the model bench's decks and records |
+| benches/ | sign-off benches and the crossings configuration; calibration_frame.spice and the calibration_*.control fragments, which the core trim deck and the model's trim deck include; benches/blocks/ holds the block benches, benches/model/ the model bench's decks and records |
 | scripts/ | frame, linearity, crossings and model measurements, the model bench, gate netlist writer, datasheet curves, layout snapshot |
 | tests/ | pytest of the measurements; tests/cases/ holds their inputs, tests/faults/ the planted faults, tests/logic/ the Icarus benches of the logic |
 | signoff/ | configurations, the locked limits and the pending list |

@@ -7,10 +7,10 @@ charge Csp VSP on the same node, samples the node twice through a source
 follower, and decides once every 400 ns, 2.5 million times a second, whether
 the photocurrent was above the set point. At every enable it first trims its
 comparator's offset in seven calibration frames. The trip is Csp VSP / T,
-1.957 uA at typical with VSP = 0.94 V and linear in VSP from 0.3 to 1.5 V,
+1.965 uA at typical with VSP = 0.94 V and linear in VSP from 0.3 to 1.5 V,
 whatever the photodiode's capacitance or the follower's gain.
 
-![cesint_core layout, 210.3 x 113.7 um](cesint_core.png)
+![cesint_core layout, 210.3 x 113.9 um](cesint_core.png)
 
 ## Pins
 
@@ -67,37 +67,39 @@ Minimum, typical and maximum over the tt, slow (ss, 1.62 V, -40 C) and fast
 cesint_core with the switch drivers and the logic from their schematics,
 "schematic" the leaf schematics alone, and "model" cesint_model with its
 parameters from block runs at the same corner. Runs: CI is the CI run of
-cabe350 named in the README's results table; DS is `make datasheet` at
-b4ae5f1 (whole, core trim and model at the three corners, and the trip at
-VSP 0.3, 0.6, 1.2 and 1.5 V), which gave the same figures as CI where both
-ran.
+38db2e6 named in the README's results table; DS is `make datasheet` at
+c8e1c15, the same design (whole, core trim and model at the three corners,
+and the trip at VSP 0.3, 0.6, 1.2 and 1.5 V), which gave the same figures as
+CI where both ran.
 
 | Parameter | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Trip current, VSP 0.94 V | 1.739 | 1.957 | 2.205 | uA | extracted | CI, DS |
+| Trip current, VSP 0.94 V | 1.734 | 1.965 | 2.199 | uA | extracted | CI, DS |
 | Set point Csp VSP / T, measured | 1.733 | 1.962 | 2.203 | uA | extracted | CI, DS |
-| Calibrated trip against the set point, VSP 0.3 to 1.5 V | -0.82 | | +0.67 | % | extracted | CI |
-| Offset at A - B after calibration | 0.12 | 0.36 | 0.46 | mV | extracted | CI, DS |
-| Same, 10 fixed-seed mismatch samples a corner, signed | -0.40 | | +0.74 | mV | extracted | CI |
-| Sampled difference per uA | 57.7 | 66.1 | 80.5 | mV/uA | extracted | CI, DS |
+| Calibrated trip against the set point, VSP 0.3 to 1.5 V | -0.54 | | +0.47 | % | extracted | CI |
+| Offset at A - B after calibration | 0.06 | 0.24 | 0.27 | mV | extracted | CI, DS |
+| Same, 10 fixed-seed mismatch samples a corner, signed | -0.41 | | +0.48 | mV | extracted | CI |
+| Sampled difference per uA | 60.2 | 68.6 | 80.2 | mV/uA | extracted | DS |
 | Enable to first valid decision | 3.31 | 3.31 | 3.31 | us | extracted | CI |
 | Follower gain | 0.850 | 0.851 | 0.851 | V/V | extracted | CI |
 | Linear range at the node (slow) | | 0.539 | | V | extracted | CI |
-| Active power (tt) | | 50.2 | | uW | extracted, gate-level logic | CI |
+| Active power (tt) | | 50.6 | | uW | extracted, gate-level logic | CI |
 | Power-down current (fast, 85 C) | | | 0.014 | uA | extracted, gate-level logic | CI |
-| Decision noise sigma at A - B, estimate from .noise | 0.28 | 0.36 | 0.41 | mV | extracted | CI |
-| Comparator decision time at 1 mV | 2.88 | 4.11 | 6.72 | ns | schematic | CI |
+| Decision noise sigma at A - B, estimate from .noise | 0.26 | 0.33 | 0.38 | mV | extracted | CI |
+| Comparator decision time at 1 mV | 3.43 | 4.87 | 7.97 | ns | schematic | CI |
 | Set-point gate R_on, VSP 0.3 to 1.5 V | 0.43 | 0.61 | 1.89 | kOhm | schematic | CI |
-| Trim step about mid-scale | 0.910 | 0.970 | 1.033 | mV | extracted | CI, DS |
-| Trim range either side of mid-scale | 30.7 | 32.6 | 33.4 | mV | extracted | CI, DS |
-| HALF's shift at code 32 | 0.39 | 0.49 | 0.51 | step | extracted | CI |
-| Decision probability, 10 to 90% width | 12.2 | 13.3 | 13.2 | nA | model | CI |
+| A's movement, VSP 0 to 1.5 V, after its hold | 0.075 | 0.085 | 0.097 | mV | extracted | CI |
+| Trim step about mid-scale | 0.814 | 0.850 | 0.882 | mV | extracted | CI, DS |
+| Trim range either side of mid-scale | 27.0 | 28.4 | 29.0 | mV | extracted | CI, DS |
+| HALF's shift at code 32 | 0.43 | 0.50 | 0.50 | step | extracted | CI |
+| Decision probability, 10 to 90% width | 11.0 | 12.4 | 12.4 | nA | model | CI |
 | Bang-bang loop, 10 nA steps: peak to peak | | 40 | | nA | model | CI |
-| Worst of 1000 noisy calibrations | 1.25 | 1.57 | 1.39 | mV | model | CI |
+| Worst of 1000 noisy calibrations | 1.30 | 1.35 | 1.37 | mV | model | CI |
 
-The width and calibration rows list slow, typical and fast in that order,
-since they are not monotonic over the corners. The trim step at slow is
-3% above its budget of 1.0 mV (README, open items).
+Where typical is the highest of the three corners, it is also the maximum.
+Over the crossings of the README the trim step runs from
+0.60 to 1.09 mV, outside its 0.7 to 1.0 mV budget at five of them (README,
+open items).
 
 ## Curves
 
@@ -108,10 +110,10 @@ set-point charge measured in the same runs over the window (extracted, DS).
 
 | VSP (V) | 0.3 | 0.6 | 0.94 | 1.2 | 1.5 |
 |---|---|---|---|---|---|
-| Trip at tt (uA) | 0.6214 | 1.2490 | 1.9566 | 2.5005 | 3.1287 |
-| Trip at slow (uA) | 0.7065 | 1.4113 | 2.2054 | 2.8127 | 3.5186 |
-| Trip at fast (uA) | 0.5572 | 1.1111 | 1.7389 | 2.2190 | 2.7729 |
-| Error against Q_sp / T at tt, slow, fast (%) | -0.82, +0.41, +0.67 | -0.21, +0.39, +0.43 | -0.28, +0.10, +0.33 | -0.17, -0.01, +0.25 | -0.03, +0.09, +0.22 |
+| Trip at tt (uA) | 0.6285 | 1.2555 | 1.9654 | 2.5080 | 3.1358 |
+| Trip at slow (uA) | 0.6998 | 1.4026 | 2.1989 | 2.8086 | 3.5125 |
+| Trip at fast (uA) | 0.5519 | 1.1060 | 1.7339 | 2.2141 | 2.7674 |
+| Error against Q_sp / T at tt, slow, fast (%) | +0.47, -0.54, -0.28 | +0.31, -0.21, -0.08 | +0.17, -0.21, +0.04 | +0.18, -0.13, +0.03 | +0.22, -0.07, +0.03 |
 
 The trip's error in percent grows at low VSP because the calibration's
 residual, a fraction of a millivolt at A - B, is a larger share of a smaller
@@ -125,16 +127,16 @@ calibration frames on the extracted core with the code driven by the bench
 
 Decision probability against photocurrent, with the comparator's noise,
 kT/C and shot noise, 200 frames a point, and a probit fit to each corner's
-counts (model, DS). The fit puts the trip at 1.9681, 2.2205 and 1.7457 uA
-and its sigma at 5.2, 4.8 and 5.1 nA at tt, slow and fast, which is 0.35,
-0.28 and 0.40 mV at A - B through the model's mV per uA, in line with the
-.noise estimate.
+counts (model, DS). The fit puts the trip at 1.9770, 2.2144 and 1.7428 uA
+and its sigma at 4.85, 4.30 and 4.82 nA at tt, slow and fast, which is
+about 0.33, 0.26 and 0.39 mV at A - B through the whole bench's mV per uA,
+in line with the .noise estimate.
 
 ![decision probability](probability.png)
 
 Bang-bang loop: the laser current steps 0.1 mA up or down each frame on
 ABOVE, which moves the monitor current by 10 nA; it reaches the set point
-in about 200 frames and then cycles with a period of 2.7 frames (model, tt,
+in about 200 frames and then cycles with a period of 2.6 frames (model, tt,
 DS).
 
 ![bang-bang loop](bangbang.png)
