@@ -68,7 +68,7 @@ PD by Csp VSP / C_node. The drivers set that order: delay_rise holds S2's
 closing back by 1.0 to 1.1 ns at the corners, so A is never held with B's
 capacitor on COL, and INJ passes a delay_rise of its own and then
 driver_bbm, which releases HOLD and closes the gate 1.5 to 2.6 ns after S2
-has closed (switch_order bench, CI run of 38db2e6). B is held at 275 ns and
+has closed (switch_order bench, CI run of 42798d0). B is held at 275 ns and
 INJ falls when the reset starts at 350 ns, the gate opening before HOLD
 takes BP back to VSS. The comparator decides in slot 6, and ABOVE takes the
 decision at the next frame's first edge.
@@ -93,9 +93,11 @@ strobes only, so the search ends where a rounding search would.
 ## Results
 
 The figures below are from the last run of `.ci/run`, on a clean clone of
-commit 38db2e6 with an empty HOME (`make test`: pytest, then `signoff run
-signoff/cesint.toml` and `signoff run signoff/cesint_core.toml`, 20.6
-minutes on 8 cores); both configurations ended SIGNOFF PASS. Decks that
+commit 42798d0 with an empty HOME (`make test`: pytest, then `signoff run
+signoff/cesint.toml` and `signoff run signoff/cesint_core.toml`, 18.7
+minutes on 8 cores); both configurations ended SIGNOFF PASS. An earlier
+clean-clone run at 38db2e6, the same design, gave the same value for every
+row. Decks that
 include the core run its Magic extraction (C only) with the switch drivers
 and the logic from their schematics; signoff labels these rows "on the
 schematic" because the drivers are not drawn. The comparator, history and
@@ -258,7 +260,7 @@ against photocurrent, a bang-bang loop of 4000 frames that steps a laser
 whose raw offsets are drawn with a 5 mV sigma, with noise. It also prints
 the noiseless search's code and residual from the fitted weights.
 
-| Figure (model, CI run of 38db2e6) | tt | slow | fast |
+| Figure (model, CI run of 42798d0) | tt | slow | fast |
 |---|---|---|---|
 | Trip, 50% of the decision probability (uA) | 1.9770 | 2.2144 | 1.7428 |
 | Trip of the whole bench on the extracted core (uA) | 1.9654 | 2.1989 | 1.7339 |
@@ -306,7 +308,7 @@ fast Liberty corners, then times the routed design once for each corner with
 OpenRCX parasitics and a 5% early and late derate (flow/cesint_ctrl.sdc). It
 runs as the flow bench, or alone with `bash flow/run.sh`, in about 2.5
 minutes on two cores, and repeated runs give the same routed database. In
-the CI run of 38db2e6 it routed 91 cells with 0 violations, 1.94 ns of
+the CI run of 42798d0 it routed 91 cells with 0 violations, 1.94 ns of
 setup slack and 0.21 ns of hold slack.
 
 | Corner | Liberty | Extraction rules |
@@ -324,7 +326,7 @@ spare.
 | Fault | Slip | Caught by |
 |---|---|---|
 | tail_reset_off | the comparator's tail reset left as a dummy, gate on VSS | strobe_history (history bench) |
-| trim_cell_wrong_bit | the second bit-4 cell of bit 5 drawn on bit 4's gate line | model_calibration (model bench): the weights measured on the faulted core put bit 4 at 27 to 29 mV and bit 5 at half that, the noiseless search ends at code 47, and the worst of 1000 calibrations reads 13.9 to 14.4 mV at the three corners (faults check, CI run of 38db2e6) |
+| trim_cell_wrong_bit | the second bit-4 cell of bit 5 drawn on bit 4's gate line | model_calibration (model bench): the weights measured on the faulted core put bit 4 at 27 to 29 mV and bit 5 at half that, the noiseless search ends at code 47, and the worst of 1000 calibrations reads 13.9 to 14.4 mV at the three corners (faults check, CI run of 42798d0) |
 | trim_lsb_first | the trim search tries its bits from the least significant up | logic_bench |
 | pd_via_missing | the via from PD's m4 strap to its m3 drop left out of the layout | LVS of cesint_core |
 
@@ -351,7 +353,7 @@ These hold no binding row back.
   corner's offset happens to fall, not at every offset a part could have.
 - Bit 1 weighs 2.1 to 2.3 times bit 0 in the model bench's weights
   (1.894 against 0.900 mV at tt, 1.776 against 0.770 mV at fast, extracted
-  core, CI run of 38db2e6), so the step from code 33 to 34 is 1.0 mV
+  core, CI run of 42798d0), so the step from code 33 to 34 is 1.0 mV
   against 0.8 to 0.9 mV about it. Bit 0's and HALF's cells read light
   against the array's mean step at fast.
 - The window modes (WIN) are not built: the window is 200 ns.

@@ -67,7 +67,7 @@ Minimum, typical and maximum over the tt, slow (ss, 1.62 V, -40 C) and fast
 cesint_core with the switch drivers and the logic from their schematics,
 "schematic" the leaf schematics alone, and "model" cesint_model with its
 parameters from block runs at the same corner. Runs: CI is the CI run of
-38db2e6 named in the README's results table; DS is `make datasheet` at
+42798d0 named in the README's results table; DS is `make datasheet` at
 c8e1c15, the same design (whole, core trim and model at the three corners,
 and the trip at VSP 0.3, 0.6, 1.2 and 1.5 V), which gave the same figures as
 CI where both ran.
